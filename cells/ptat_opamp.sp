@@ -33,22 +33,33 @@ XC1 o1 vpc f1 vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.1p ad=1.1p ps=8.6u pd=8.6u
 XC2 x vpc f2 vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.1p ad=1.1p ps=8.6u pd=8.6u
 
 * mirror load, long and in strong inversion so its mismatch refers to the input at a low gm ratio
-XN1 o1 o1 vss vss sg13_lv_nmos w=4u l=40u ng=1 as=1.1p ad=1.1p ps=8.6u pd=8.6u
-XN2 x o1 vss vss sg13_lv_nmos w=4u l=40u ng=1 as=1.1p ad=1.1p ps=8.6u pd=8.6u
+XN1 n1 o1 vss vss sg13_lv_nmos w=4u l=40u ng=1 as=1.1p ad=1.1p ps=8.6u pd=8.6u
+XN2 n2 o1 vss vss sg13_lv_nmos w=4u l=40u ng=1 as=1.1p ad=1.1p ps=8.6u pd=8.6u
 
-* second stage, four times the load density for 2 uA
-XM5 out x vss vss sg13_lv_nmos w=16u l=40u ng=4 as=3.4p ad=3.4p ps=24.8u pd=24.8u
+* load cascodes, since even a 40 um NMOS gives a gm/gds near 65 here
+XN1C o1 vnc n1 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.1p ad=1.1p ps=8.6u pd=8.6u
+XN2C x vnc n2 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.1p ad=1.1p ps=8.6u pd=8.6u
+
+* load cascode bias, a narrow diode one saturation voltage above the load
+XNCB vnc vnc vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XNCP vnc pbias vdd vdd sg13_lv_pmos w=5u l=16u ng=1 as=1.1p ad=1.1p ps=8.6u pd=8.6u
+
+* second stage, 2 uA at twice the load density, so x sits above the load cascodes at the fast corner
+XM5 out x vss vss sg13_lv_nmos w=8u l=40u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 
 * output diode, four core mirror units, so the output is the mirror master and can't latch low
 XM6 out out vdd vdd sg13_lv_pmos w=8u l=4u ng=4 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 
 * Miller compensation with a nulling resistor
-XRZ x xz vss rppd w=2e-6 l=40e-6
-XCC xz out cap_cmim w=30e-6 l=30e-6
+XRZ x xz vss rppd w=1e-6 l=180e-6
+XCC xz out cap_cmim w=55e-6 l=55e-6
 
 * estimated wire loads
 CWX x vss 10f
 CWO1 o1 vss 8f
+CWN1 n1 vss 3f
+CWN2 n2 vss 3f
+CWNC vnc vss 5f
 CWF1 f1 vss 8f
 CWF2 f2 vss 8f
 CWT tail vss 8f
