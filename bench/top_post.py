@@ -1,0 +1,174 @@
+#!/usr/bin/env python3
+"""Counter check of the whole-circuit bench."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from thermo.counting import CountingError, count_crossings  # noqa: E402
+
+DATA_FILE = "top_counter.txt"
+COUNT_BITS = 11
+COLUMNS = ["time", "osc", "sysclk", "valid"] + [f"count{bit}" for bit in reversed(range(COUNT_BITS))]
+WINDOW_CYCLES = 256
+
+# The counter samples its Gray buses this many sysclk edges before the edge
+# that loads count and raises valid.
+SAMPLE_LATENCY = 2
+
+# A logic level must lie this close to a rail, as a share of vdd.
+RAIL_MARGIN = 0.1
+
+
+class RecordError(ValueError):
+    """Raised when the data file can't be read or judged."""
+
+
+def read_record(path):
+    """Return the columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} does not exist")
+    with path.open(errors="replace") as stream:
+        header = stream.readline().split()
+
+        # Check the column names
+        names = [name.lower().removeprefix("v(").removesuffix(")") for name in header]
+        if names != COLUMNS:
+            raise RecordError(f"{path} has the columns {' '.join(header) or 'none'}, "
+                              f"not {' '.join(COLUMNS)}")
+
+        # Read the numbers
+        lines = [line for line in stream if line.strip()]
+        if not lines:
+            raise RecordError(f"{path} holds no data")
+        try:
+            data = np.loadtxt(lines, dtype=float, ndmin=2)
+        except ValueError as error:
+            raise RecordError(f"{path} holds a line that is not {len(COLUMNS)} numbers: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != len(COLUMNS):
+        raise RecordError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} numbers")
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"{path} holds a value that is not finite")
+    if not np.all(np.diff(data[:, 0]) > 0):
+        raise RecordError(f"the time in {path} does not increase strictly")
+    return dict(zip(COLUMNS, data.T))
+
+
+def edges(time, signal, threshold):
+    """Return the interpolated rising and falling crossings of the threshold."""
+    above = signal > threshold
+    rising = np.flatnonzero(~above[:-1] & above[1:])
+    falling = np.flatnonzero(above[:-1] & ~above[1:])
+
+    def interpolate(index):
+        share = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+        return time[index] + share * (time[index + 1] - time[index])
+
+    return interpolate(rising), interpolate(falling)
+
+
+def strobes(time, valid, threshold):
+    """Return the middle of every valid pulse that starts and ends in the record."""
+    rises, falls = edges(time, valid, threshold)
+    middles = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            middles.append((rise, (rise + later[0]) / 2))
+    return middles
+
+
+def read_count(record, when, vdd):
+    """Return the count at one instant, checking that every bit is a clean level."""
+    value = 0
+    for bit in reversed(range(COUNT_BITS)):
+        level = np.interp(when, record["time"], record[f"count{bit}"])
+        if RAIL_MARGIN * vdd < level < (1 - RAIL_MARGIN) * vdd:
+            raise RecordError(f"count{bit} is {level:.3f} V at {when * 1e6:.4f} us, between the rails")
+        value |= int(level > vdd / 2) << bit
+    return value
+
+
+def judge(record, vdd):
+    """Return the count of the last complete window and the oscillator half-periods in it."""
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise RecordError(f"vdd must be a positive number, not {vdd}")
+    threshold = vdd / 2
+    time = record["time"]
+
+    # Find the last two strobes
+    found = strobes(time, record["valid"], threshold)
+    print(f"{len(found)} complete valid pulses", flush=True)
+    if len(found) < 2:
+        raise RecordError(f"the record holds {len(found)} complete valid pulses, and two are needed")
+    (first_rise, _), (last_rise, last_middle) = found[-2:]
+
+    # Find the sysclk edge that loaded each strobe
+    clock, _ = edges(time, record["sysclk"], threshold)
+    if clock.size < 2:
+        raise RecordError("sysclk has fewer than two rising edges")
+    period = np.median(np.diff(clock))
+    loads = np.searchsorted(clock, [first_rise, last_rise]) - 1
+    for load, rise in zip(loads, (first_rise, last_rise)):
+        if load < SAMPLE_LATENCY or rise - clock[load] > period / 4:
+            raise RecordError(f"the valid pulse at {rise * 1e6:.4f} us follows no sysclk edge closely")
+    cycles = int(loads[1] - loads[0])
+    print(f"strobes {cycles} sysclk cycles apart, period {period * 1e9:.3f} ns", flush=True)
+    if cycles != WINDOW_CYCLES:
+        print(f"note: a window should last {WINDOW_CYCLES} sysclk cycles", flush=True)
+
+    # Count oscillator half-periods between the sampling edges
+    start, stop = clock[loads - SAMPLE_LATENCY]
+    try:
+        half_periods = count_crossings(time, record["osc"], threshold, start, stop)
+    except CountingError as error:
+        raise RecordError(str(error)) from None
+    count = read_count(record, last_middle, vdd)
+    print(f"window {start * 1e6:.4f} to {stop * 1e6:.4f} us: counter {count}, "
+          f"oscillator {half_periods} half-periods", flush=True)
+    return count, half_periods
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("data", nargs="?", help=f"wrdata file, by default $SIGNOFF_DIR/{DATA_FILE}")
+    parser.add_argument("--vdd", type=float, help="supply in volts, by default $SIGNOFF_VDD")
+    options = parser.parse_args(arguments)
+
+    try:
+        # Find the file and the supply
+        if options.data:
+            path = Path(options.data)
+        elif os.environ.get("SIGNOFF_DIR"):
+            path = Path(os.environ["SIGNOFF_DIR"]) / DATA_FILE
+        else:
+            raise RecordError("give the data file or set SIGNOFF_DIR")
+        vdd = options.vdd
+        if vdd is None:
+            try:
+                vdd = float(os.environ["SIGNOFF_VDD"])
+            except (KeyError, ValueError):
+                raise RecordError("give --vdd or set SIGNOFF_VDD to a number") from None
+
+        print(f"reading {path}", flush=True)
+        record = read_record(path)
+        print(f"{record['time'].size} samples to {record['time'][-1] * 1e6:.4f} us", flush=True)
+        count, half_periods = judge(record, vdd)
+    except RecordError as error:
+        print(f"error: {error}", file=sys.stderr, flush=True)
+        return 1
+
+    print(f"count = {count}")
+    print(f"count_error = {abs(count - half_periods)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

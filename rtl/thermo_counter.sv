@@ -1,0 +1,155 @@
+// Oscillator window counter
+
+`timescale 1ns / 1ps
+
+module thermo_counter #(
+    // Counter value after reset. The testbench moves it near the top of the
+    // range so that the modulo difference across a wrap is exercised.
+    parameter logic [19:0] RESET_COUNT = 20'd0
+) (
+    input  logic        osc_clk,
+    input  logic        sys_clk,
+    input  logic        rst_n,
+    output logic [10:0] count,
+    output logic        valid
+);
+
+  localparam int unsigned WIDTH = 20;
+  localparam logic [10:0] COUNT_MAX = 11'd2047;
+
+  // Convert between binary and Gray code
+  function automatic logic [WIDTH-1:0] to_gray(input logic [WIDTH-1:0] binary);
+    to_gray = binary ^ (binary >> 1);
+  endfunction
+
+  function automatic logic [WIDTH-1:0] to_binary(input logic [WIDTH-1:0] gray);
+    for (int i = 0; i < WIDTH; i++) begin
+      to_binary[i] = ^(gray >> i);
+    end
+  endfunction
+
+  // Assert reset at once and release it on each domain's own clock
+  // A stopped oscillator keeps its counters in reset, so their captures stay constant.
+  logic [1:0] rise_reset_sync;
+  logic [1:0] fall_reset_sync;
+  logic [1:0] sys_reset_sync;
+
+  always_ff @(posedge osc_clk or negedge rst_n) begin
+    if (!rst_n) rise_reset_sync <= 2'b00;
+    else rise_reset_sync <= {rise_reset_sync[0], 1'b1};
+  end
+
+  always_ff @(negedge osc_clk or negedge rst_n) begin
+    if (!rst_n) fall_reset_sync <= 2'b00;
+    else fall_reset_sync <= {fall_reset_sync[0], 1'b1};
+  end
+
+  always_ff @(posedge sys_clk or negedge rst_n) begin
+    if (!rst_n) sys_reset_sync <= 2'b00;
+    else sys_reset_sync <= {sys_reset_sync[0], 1'b1};
+  end
+
+  wire rise_reset_n = rise_reset_sync[1];
+  wire fall_reset_n = fall_reset_sync[1];
+  wire sys_reset_n = sys_reset_sync[1];
+
+  // Count rising edges
+  // The Gray code has its own register, so the synchronizers never see a decoder glitch.
+  logic [WIDTH-1:0] rise_binary;
+  logic [WIDTH-1:0] rise_gray;
+
+  always_ff @(posedge osc_clk or negedge rise_reset_n) begin
+    if (!rise_reset_n) begin
+      rise_binary <= RESET_COUNT;
+      rise_gray   <= to_gray(RESET_COUNT);
+    end else begin
+      rise_binary <= rise_binary + 1'b1;
+      rise_gray   <= to_gray(rise_binary + 1'b1);
+    end
+  end
+
+  // Count falling edges
+  logic [WIDTH-1:0] fall_binary;
+  logic [WIDTH-1:0] fall_gray;
+
+  always_ff @(negedge osc_clk or negedge fall_reset_n) begin
+    if (!fall_reset_n) begin
+      fall_binary <= RESET_COUNT;
+      fall_gray   <= to_gray(RESET_COUNT);
+    end else begin
+      fall_binary <= fall_binary + 1'b1;
+      fall_gray   <= to_gray(fall_binary + 1'b1);
+    end
+  end
+
+  // Synchronize both Gray buses
+  logic [WIDTH-1:0] rise_meta;
+  logic [WIDTH-1:0] rise_sync;
+  logic [WIDTH-1:0] fall_meta;
+  logic [WIDTH-1:0] fall_sync;
+
+  always_ff @(posedge sys_clk or negedge sys_reset_n) begin
+    if (!sys_reset_n) begin
+      rise_meta <= '0;
+      rise_sync <= '0;
+      fall_meta <= '0;
+      fall_sync <= '0;
+    end else begin
+      rise_meta <= rise_gray;
+      rise_sync <= rise_meta;
+      fall_meta <= fall_gray;
+      fall_sync <= fall_meta;
+    end
+  end
+
+  // Divide the window
+  logic [7:0] window_phase;
+  wire window_end = (window_phase == 8'd255);
+
+  always_ff @(posedge sys_clk or negedge sys_reset_n) begin
+    if (!sys_reset_n) window_phase <= 8'd0;
+    else window_phase <= window_phase + 8'd1;
+  end
+
+  // Difference the captures modulo 2^20
+  logic [WIDTH-1:0] rise_capture;
+  logic [WIDTH-1:0] fall_capture;
+  logic [WIDTH-1:0] rise_now;
+  logic [WIDTH-1:0] fall_now;
+  logic [WIDTH-1:0] rise_delta;
+  logic [WIDTH-1:0] fall_delta;
+  logic [WIDTH:0]   window_sum;
+
+  always_comb begin
+    rise_now   = to_binary(rise_sync);
+    fall_now   = to_binary(fall_sync);
+    rise_delta = rise_now - rise_capture;
+    fall_delta = fall_now - fall_capture;
+    window_sum = {1'b0, rise_delta} + {1'b0, fall_delta};
+  end
+
+  // Load the count, discarding the first window
+  logic primed;
+
+  always_ff @(posedge sys_clk or negedge sys_reset_n) begin
+    if (!sys_reset_n) begin
+      rise_capture <= '0;
+      fall_capture <= '0;
+      primed       <= 1'b0;
+      count        <= '0;
+      valid        <= 1'b0;
+    end else begin
+      valid <= 1'b0;
+      if (window_end) begin
+        rise_capture <= rise_now;
+        fall_capture <= fall_now;
+        primed       <= 1'b1;
+        if (primed) begin
+          count <= (window_sum > {10'd0, COUNT_MAX}) ? COUNT_MAX : window_sum[10:0];
+          valid <= 1'b1;
+        end
+      end
+    end
+  end
+
+endmodule
