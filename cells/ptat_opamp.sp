@@ -51,7 +51,10 @@ XM5 out x vss vss sg13_lv_nmos w=8u l=40u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 XM6 out out vdd vdd sg13_lv_pmos w=8u l=4u ng=4 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 
 * Miller compensation with a nulling resistor
-XRZ x xz vss rppd w=1e-6 l=180e-6
+* 450 um of rppd (about 117 k) puts the zero near the gate line's pole, since 180 um
+* left 48 degrees at the fast corner once the mirror and ladder loads were final.
+XRZ x xz vss rppd w=1e-6 l=450e-6
+* 55 x 55 um, about 4.5 pF, for a crossover near 135 kHz
 XCC xz out cap_cmim w=55e-6 l=55e-6
 
 * estimated wire loads

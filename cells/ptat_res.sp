@@ -16,37 +16,39 @@ XR7E n7d n7e vss rppd w=2e-6 l=7.8e-6
 XR7F n7e n7f vss rppd w=2e-6 l=7.8e-6
 XR7G n7f n7g vss rppd w=2e-6 l=7.8e-6
 XR7H n7g n6 vss rppd w=2e-6 l=7.8e-6
-* narrow switch, since leakage across the largest segment counts most
-XS7 top trim7 n6 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=12.4u pd=12.4u
+* Switches are thick-oxide. A thin-oxide switch that is on leaks about 0.3 nA per um of width
+* from its gate into the string at 125 C, 3 % of the core current across the ladder.
+* 400 um for about 20 ohm on, so that its drift from 27 C to either end moves R by
+* under 0.05 % with six switches on (slow corner codes).
+XS7 top trim7 n6 vss sg13_hv_nmos w=400u l=0.45u ng=40 as=68p ad=68p ps=488u pd=488u
 
 * bit 6, 4 units in series
 XR6A n6 n6a vss rppd w=2e-6 l=7.8e-6
 XR6B n6a n6b vss rppd w=2e-6 l=7.8e-6
 XR6C n6b n6c vss rppd w=2e-6 l=7.8e-6
 XR6D n6c n5 vss rppd w=2e-6 l=7.8e-6
-* wider switches below, where a smaller segment makes leakage count less than on-resistance
-XS6 n6 trim6 n5 vss sg13_lv_nmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=24.8u pd=24.8u
+XS6 n6 trim6 n5 vss sg13_hv_nmos w=400u l=0.45u ng=40 as=68p ad=68p ps=488u pd=488u
 
 * bit 5, 2 units in series
 XR5A n5 n5a vss rppd w=2e-6 l=7.8e-6
 XR5B n5a n4 vss rppd w=2e-6 l=7.8e-6
-XS5 n5 trim5 n4 vss sg13_lv_nmos w=30u l=0.13u ng=6 as=5.1p ad=5.1p ps=37.2u pd=37.2u
+XS5 n5 trim5 n4 vss sg13_hv_nmos w=400u l=0.45u ng=40 as=68p ad=68p ps=488u pd=488u
 
 * bit 4, one unit
 XR4 n4 n3 vss rppd w=2e-6 l=7.8e-6
-XS4 n4 trim4 n3 vss sg13_lv_nmos w=40u l=0.13u ng=8 as=6.8p ad=6.8p ps=49.6u pd=49.6u
+XS4 n4 trim4 n3 vss sg13_hv_nmos w=400u l=0.45u ng=40 as=68p ad=68p ps=488u pd=488u
 
 * bit 3, 2 units in parallel
 XR3A n3 n2 vss rppd w=2e-6 l=7.8e-6
 XR3B n3 n2 vss rppd w=2e-6 l=7.8e-6
-XS3 n3 trim3 n2 vss sg13_lv_nmos w=40u l=0.13u ng=8 as=6.8p ad=6.8p ps=49.6u pd=49.6u
+XS3 n3 trim3 n2 vss sg13_hv_nmos w=400u l=0.45u ng=40 as=68p ad=68p ps=488u pd=488u
 
 * bit 2, 4 units in parallel
 XR2A n2 n1 vss rppd w=2e-6 l=7.8e-6
 XR2B n2 n1 vss rppd w=2e-6 l=7.8e-6
 XR2C n2 n1 vss rppd w=2e-6 l=7.8e-6
 XR2D n2 n1 vss rppd w=2e-6 l=7.8e-6
-XS2 n2 trim2 n1 vss sg13_lv_nmos w=40u l=0.13u ng=8 as=6.8p ad=6.8p ps=49.6u pd=49.6u
+XS2 n2 trim2 n1 vss sg13_hv_nmos w=400u l=0.45u ng=40 as=68p ad=68p ps=488u pd=488u
 
 * bit 1, 8 units in parallel
 XR1A n1 n0 vss rppd w=2e-6 l=7.8e-6
@@ -57,7 +59,7 @@ XR1E n1 n0 vss rppd w=2e-6 l=7.8e-6
 XR1F n1 n0 vss rppd w=2e-6 l=7.8e-6
 XR1G n1 n0 vss rppd w=2e-6 l=7.8e-6
 XR1H n1 n0 vss rppd w=2e-6 l=7.8e-6
-XS1 n1 trim1 n0 vss sg13_lv_nmos w=40u l=0.13u ng=8 as=6.8p ad=6.8p ps=49.6u pd=49.6u
+XS1 n1 trim1 n0 vss sg13_hv_nmos w=400u l=0.45u ng=40 as=68p ad=68p ps=488u pd=488u
 
 * bit 0, 16 units in parallel
 XR0A n0 nf vss rppd w=2e-6 l=7.8e-6
@@ -76,7 +78,7 @@ XR0M n0 nf vss rppd w=2e-6 l=7.8e-6
 XR0N n0 nf vss rppd w=2e-6 l=7.8e-6
 XR0O n0 nf vss rppd w=2e-6 l=7.8e-6
 XR0P n0 nf vss rppd w=2e-6 l=7.8e-6
-XS0 n0 trim0 nf vss sg13_lv_nmos w=40u l=0.13u ng=8 as=6.8p ad=6.8p ps=49.6u pd=49.6u
+XS0 n0 trim0 nf vss sg13_hv_nmos w=400u l=0.45u ng=40 as=68p ad=68p ps=488u pd=488u
 
 * fixed part, 32 units in series (33.4 k)
 XF01 nf f01 vss rppd w=2e-6 l=7.8e-6
