@@ -79,9 +79,27 @@ ac dec 40 1 1g
 let gain = -v(out)/v(pgate)
 let gain_db = vdb(gain)
 let gain_phase = 180/pi*cph(gain)
+let ugf_hz = -1
 meas ac ugf_hz when gain_db=0 fall=1
+if ugf_hz < 0
+  echo Error: the loop gain has no unity crossing
+  let pm_deg = 0
+  print pm_deg
+  quit 1
+end
 meas ac phase_at_ugf find gain_phase at=ugf_hz
 meas ac dc_gain_db find gain_db at=1
+
+* refuse positive feedback
+* The operating point of a loop with positive feedback still converges, to its
+* unstable balance, and its phase then starts near 180 degrees.
+meas ac dc_phase find gain_phase at=1
+if abs(dc_phase) > 90
+  echo Error: the loop gain starts at $&dc_phase degrees, so the feedback is positive
+  let pm_deg = 0
+  print dc_phase pm_deg
+  quit 1
+end
 let pm_deg = 180+phase_at_ugf
 print ugf_hz dc_gain_db pm_deg
 .endc

@@ -1,0 +1,105 @@
+Supply shift at 27 C
+
+.include ../cells/ptat_core.sp
+.include ../cells/relax_osc.sp
+.include ../cells/thermo_top.sp
+
+* supply through its source resistance
+VSUP supply 0 {vdd}
+RSUP supply vdd 2
+
+* threshold from the bench reference through its source resistance
+VREFS refsrc 0 {vref}
+RREF refsrc vref 10k
+
+* middle trim code from the register outputs
+VHIGH high 0 {vdd}
+RT7 high trim7 1k
+RT6 0 trim6 1k
+RT5 0 trim5 1k
+RT4 0 trim4 1k
+RT3 0 trim3 1k
+RT2 0 trim2 1k
+RT1 0 trim1 1k
+RT0 0 trim0 1k
+
+* sensor and the counter's clock input
+XTOP vdd 0 vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk_out thermo_top
+XLOAD load_out clk_out vdd 0 sg13g2_buf_1
+CWL clk_out 0 20f
+
+
+.control
+set num_threads=1
+optran 1 1 1 0 10u 0
+save v(clk_out) v(kelvin) v(vdd) v(xtop.xcore.e24) v(xtop.xcore.a) v(xtop.xcore.b) v(xtop.xcore.pgate)
+
+* frequency at both supply ends, ten periods after three
+alterparam vdd=1.08
+reset
+tran 0.1n 1.6u 0 0.2n
+let start = -1
+let stop = -1
+meas tran start when v(clk_out)=0.54 rise=3
+meas tran stop when v(clk_out)=0.54 rise=13
+if start < 0 or stop <= start
+  echo Error: no clock period at 1.08 V
+  print start stop
+  quit 1
+end
+let f_low_mhz = 10/(stop-start)/1e6
+set f_low = $&f_low_mhz
+
+alterparam vdd=1.32
+reset
+tran 0.1n 1.6u 0 0.2n
+let start = -1
+let stop = -1
+meas tran start when v(clk_out)=0.66 rise=3
+meas tran stop when v(clk_out)=0.66 rise=13
+if start < 0 or stop <= start
+  echo Error: no clock period at 1.32 V
+  print start stop
+  quit 1
+end
+let f_high_mhz = 10/(stop-start)/1e6
+set f_high = $&f_high_mhz
+
+* slope against temperature at 1.2 V, from 27 and 37 C
+alterparam vdd=1.2
+reset
+tran 0.1n 1.6u 0 0.2n
+let start = -1
+let stop = -1
+meas tran start when v(clk_out)=0.6 rise=3
+meas tran stop when v(clk_out)=0.6 rise=13
+if start < 0 or stop <= start
+  echo Error: no clock period at 1.2 V and 27 C
+  print start stop
+  quit 1
+end
+let f_27_mhz = 10/(stop-start)/1e6
+set f_27 = $&f_27_mhz
+option temp=37
+tran 0.1n 1.6u 0 0.2n
+let start = -1
+let stop = -1
+meas tran start when v(clk_out)=0.6 rise=3
+meas tran stop when v(clk_out)=0.6 rise=13
+if start < 0 or stop <= start
+  echo Error: no clock period at 1.2 V and 37 C
+  print start stop
+  quit 1
+end
+let f_37_mhz = 10/(stop-start)/1e6
+
+let slope_mhz_per_c = (f_37_mhz - $f_27)/10
+let shift_c = abs($f_high - $f_low)/slope_mhz_per_c
+let f_low_mhz = $f_low
+let f_high_mhz = $f_high
+let f_27_mhz = $f_27
+print f_low_mhz f_high_mhz f_27_mhz f_37_mhz slope_mhz_per_c shift_c
+.endc
+
+.include core_check.inc
+.end

@@ -1,0 +1,53 @@
+Whole sensor with its counter
+
+.include ../cells/ptat_core.sp
+.include ../cells/relax_osc.sp
+.include ../cells/thermo_top.sp
+
+* supply through its source resistance
+VSUP supply 0 {vdd}
+RSUP supply vdd 2
+
+* threshold from the bench reference through its source resistance
+VREFS refsrc 0 {vref}
+RREF refsrc vref 10k
+
+* middle trim code from the register outputs
+VHIGH high 0 {vdd}
+RT7 high trim7 1k
+RT6 0 trim6 1k
+RT5 0 trim5 1k
+RT4 0 trim4 1k
+RT3 0 trim3 1k
+RT2 0 trim2 1k
+RT1 0 trim1 1k
+RT0 0 trim0 1k
+
+* sensor, with the root buffer of the counter's clock tree as its load
+XTOP vdd 0 vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 osc thermo_top
+XLOAD load_out osc vdd 0 sg13g2_buf_1
+CWL osc 0 20f
+
+* system clock at 12.288 MHz and reset, each through its driver's resistance
+VSYS sysclk_source 0 PULSE(0 {vdd} 20n 100p 100p 40.5901n 81.3802n)
+RSYS sysclk_source sysclk 100
+VRST rstn_source 0 PWL(0 0 1u 0 1.0001u {vdd})
+RRST rstn_source rstn 100
+
+* counter in Icarus
+.include counter_cosim.inc
+
+.control
+set num_threads=1
+optran 1 1 1 0 10u 0
+save v(osc) v(sysclk) v(valid) v(count10) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) v(kelvin) v(vdd) v(xtop.xcore.e24) v(xtop.xcore.a) v(xtop.xcore.b) v(xtop.xcore.pgate)
+
+* one analysis only, since the Icarus image can't be run twice
+tran 0.1n 64.5u 0 0.2n
+set wr_singlescale
+set wr_vecnames
+wrdata top_counter.txt v(osc) v(sysclk) v(valid) v(count10) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
+.endc
+
+.include core_check.inc
+.end

@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+"""CPU time of each bench"""
+
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+FIGURE = re.compile(r"cpu_seconds = ([0-9.]+)")
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else "build/signoff/thermo")
+    spec = folder / "spec"
+    if not spec.is_dir():
+        print(f"bench_cpu.py: no runs under {spec}", file=sys.stderr)
+        return 1
+
+    # Sum the CPU time that each run printed
+    seconds = defaultdict(float)
+    runs = defaultdict(int)
+    missing = defaultdict(int)
+    for log in sorted(spec.rglob("run.log")):
+        bench = log.relative_to(spec).parts[0]
+        runs[bench] += 1
+        found = FIGURE.findall(log.read_text(errors="replace"))
+        if found:
+            seconds[bench] += float(found[-1])
+        else:
+            missing[bench] += 1
+
+    # Print one row per bench
+    print(f"{'bench':<12} {'runs':>5} {'CPU s':>9}  note")
+    for bench in sorted(runs):
+        note = f"{missing[bench]} runs printed no CPU time" if missing[bench] else ""
+        print(f"{bench:<12} {runs[bench]:>5} {seconds[bench]:>9.1f}  {note}")
+    print(f"{'total':<12} {sum(runs.values()):>5} {sum(seconds.values()):>9.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
