@@ -51,6 +51,12 @@ RAMP_WINDOW_S = 2e-6
 RAMP_LEAST_RISES = 3
 START_TOLERANCE = 0.01
 
+# Gate-line start values, tried in turn when an operating point fails
+# Newton's method fails from some start values and not from others in a few mismatch
+# samples. The core check still judges whichever point results.
+GATE_SHIFTS_V = (0.0, -0.05, 0.1, 0.05, -0.1)
+OPERATING_POINT_FAILURE = "operating point could not be simulated"
+
 # ngspice's words for a transient that did not converge, or a process that stopped
 CONVERGENCE_FAILURE = ("Timestep too small", "simulation(s) aborted", "doAnalyses",
                        "ngspice stopped", "ngspice has stopped")
@@ -91,7 +97,7 @@ DECK = """Trim bench at one corner and sample
 .include "{root}/cells/thermo_top.sp"
 
 * Every source ramps from 0 at t = 0 when ramp = 1, and is flat when ramp = 0.
-.param ramp=0 bit7=1 bit6=0 bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
+.param ramp=0 celsius=27 gateshift=0 bit7=1 bit6=0 bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
 
 * supply through its source resistance
 VSUP supply 0 PWL(0 {{vdd*(1-ramp)}} {ramp_s} {{vdd}})
@@ -112,7 +118,12 @@ CWL clk_out 0 20f
 BKELVIN kelvin 0 V=temper+273.15
 
 * start values for the loop and the oscillator
-.nodeset v(xtop.xcore.pgate)={{0.55*(1-ramp)}} v(xtop.xcore.a)={{0.68*(1-ramp)}} v(xtop.xcore.b)={{0.68*(1-ramp)}}
+* They follow the supply and the temperature as the typical operating point does. A fixed
+* guess at 27 C and 1.2 V let the operating point fail in some mismatch samples at the
+* slow corner at 1.08 V.
+.nodeset v(xtop.xcore.pgate)={{(vdd-0.49+gateshift)*(1-ramp)}}
++ v(xtop.xcore.a)={{(0.688-0.00125*(celsius-27))*(1-ramp)}}
++ v(xtop.xcore.b)={{(0.688-0.00125*(celsius-27))*(1-ramp)}}
 .ic v(xtop.xosc.q)={{vdd*(1-ramp)}} v(xtop.xosc.qb)=0 v(xtop.xosc.ramp1)=0 v(xtop.xosc.ramp2)=0
 .end
 """
@@ -237,7 +248,8 @@ class Sensor:
 
     def _apply(self, condition):
         # Change only the parameters that differ, then rebuild the circuit
-        wanted = {"vdd": condition.supply_v, "ramp": condition.ramp}
+        wanted = {"vdd": condition.supply_v, "ramp": condition.ramp,
+                  "celsius": condition.temperature_c, "gateshift": 0.0}
         wanted |= {f"bit{7 - index}": value
                    for index, value in enumerate(trim.code_bits(condition.code))}
         for name, value in wanted.items():
@@ -246,14 +258,36 @@ class Sensor:
         self.session.command("reset")
         self.session.command(f"option temp={condition.temperature_c}")
         self.applied = wanted
+        self.temperature_c = condition.temperature_c
+
+    def _shift_gate(self, shift_v):
+        self.session.command(f"alterparam gateshift={shift_v}")
+        self.session.command("reset")
+        self.session.command(f"option temp={self.temperature_c}")
+        self.applied["gateshift"] = shift_v
 
     def _run(self, stop_s):
         stop_s = float(f"{stop_s:.4e}")
 
         # Stop ngspice from replacing a failed operating point with a transient one
-        self.session.command("destroy all")
         self.session.command("optran 1 1 1 0 10u 0")
-        self.session.command(f"tran {TIME_STEP} {stop_s:.4e} 0 {MAX_STEP}")
+
+        # Try the next start values after a failed operating point
+        shifts = [self.applied["gateshift"]]
+        shifts += [shift for shift in GATE_SHIFTS_V if shift not in shifts]
+        for index, shift_v in enumerate(shifts):
+            if index:
+                progress(f"operating point failed, starting the gate line {shift_v:+g} V "
+                         "from its guess")
+                self._shift_gate(shift_v)
+            self.session.command("destroy all")
+            try:
+                self.session.command(f"tran {TIME_STEP} {stop_s:.4e} 0 {MAX_STEP}")
+                break
+            except SpiceError as error:
+                if OPERATING_POINT_FAILURE not in str(error) or self.applied["ramp"] \
+                        or index == len(shifts) - 1:
+                    raise
 
         # Make sure the run is a new one that reached its end
         plot = [line.strip() for line in self.session.command("echo $curplot") if line.strip()]
