@@ -35,7 +35,7 @@ test:
 # Simulate the whole sensor at typical and read its count
 sim: rtl
 	cd $(ROOT) && signoff sim signoff/thermo.toml top --corner tt
-	cd $(ROOT) && python3 scripts/read_count.py build/signoff/thermo.sim.top/spec/top/tt/run.log
+	cd $(ROOT) && python3 scripts/read_count.py build/signoff/thermo.sim.top/spec/top/tt/post.log
 
 # Build everything, test, and run the sign-off on every configuration
 check: rtl test logic

@@ -16,7 +16,7 @@ COUNT = re.compile(r"^count = (\d+)\s*$", re.M)
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: read_count.py RUN_LOG", file=sys.stderr)
+        print("usage: read_count.py POST_LOG", file=sys.stderr)
         return 2
     log = Path(argv[1])
     if not log.is_file():
