@@ -1,0 +1,59 @@
+# Design failures
+
+Each entry is a failure met in simulation while the schematic was designed, with its cause and the fix that is in the cells now.
+
+## PTAT loop latched with the op-amp railed
+
+The first op-amp was a plain two-stage Miller amplifier with a current-mirror load. At the slow corner (1.08 V, -20 °C) the input common mode is about 0.77 V, which left the NMOS pair in triode, and the second stage's sink came from the bias line that the loop itself sets. The operating point then settled in a railed, high-current state. The first stage became a folded cascode, and the second stage drives a PMOS diode that is the mirror master, so the output can't rail against the gate line.
+
+## Folded current sources starved at power-up
+
+The folded PMOS sources were first biased from the core gate line. Their long channels need more gate drive than the gate line has while the core is starting, so the first stage carried no current and the loop could not start. The folded sources now have their own bias master (1 µA).
+
+## Start-up kick held on at the slow corner
+
+The start-up compares a copy of the core current with a ratioed sink. Its weak always-on sink gave 0.41 µA at the slow corner, which held the kick on after the core had started. The weak sink was lengthened to three devices of 0.15/40 µm.
+
+## Start-up left a zero-current operating point
+
+A sink that was gated by the kick itself let the operating point solve to a state with no current anywhere and the kick off. The weak sink is now always on, so the zero state is not a solution.
+
+## First-stage gain too low
+
+The kit's NMOS reaches a gm/gds of only about 65 even at L = 40 µm, which left the loop gain near 35 dB and the systematic offset near 1 mV at the fast corner. Cascodes were added over the NMOS loads of the folded stage, which raised the DC loop gain to 45 to 61 dB across the corners.
+
+## Loop phase margin of 46°
+
+The first compensation gave 46° at typical. The Miller capacitor became a 55 × 55 µm cap_cmim (about 4.5 pF) with a 180 µm rppd zero resistor. Once the thick-oxide trim switches and the final oscillator loads were in, that left 51° at typical and 48° at the fast corner. The zero resistor is now 450 µm of rppd (about 117 kΩ), which gives 62.6° at typical, 67.4° at slow and 57.4° at fast in the loop bench (`signoff sim signoff/thermo.toml loop`, each corner).
+
+## Loop bench measured a margin for positive feedback
+
+With the op-amp's inputs swapped, the operating point still converged, to the loop's unstable balance, and passed its check. The loop gain's phase then started near 180°, and the bench printed a margin of 237°, which met the row. The bench now refuses a loop gain whose phase at 1 Hz is more than 90° from zero, and prints a margin of 0.
+
+## Thin-oxide trim switches leaked their gate current into the ladder
+
+The first ladder used sg13_lv_nmos switches. A thin-oxide switch that is on leaks about 0.28 nA per µm from its gate into the string at the fast corner and 125 °C, 147 nA in all, which moved R by 2.5 to 3.5 % in the ladder bench. The switches are now sg13_hv_nmos, whose thick gate oxide leaks nothing measurable.
+
+## Thick-oxide switches of 100 µm drifted with temperature
+
+At 100/0.45 µm each hv switch had about 80 Ω of on-resistance at the slow corner, which moves by about 20 % between 27 °C and either end of the range. With the six switches that a slow part closes, the drift reached about 0.2 % of R, about 1 °C at 125 °C. The switches are now 400/0.45 µm (about 20 Ω). In the ladder bench the drift between 27 °C and the corner's temperature is 0.005 % of R at code 0 and 0.09 % at code 255 at the fast corner (125 °C), and 0.07 % at code 255 at the slow corner (-20 °C). A fast part trims to low codes and a slow part to high ones, so the slow corner sits just above the plan's budget of 0.05 %. A ladder whose switches sit in series with large resistors would remove this term, and is the better long-term fix.
+
+## Start-up transient stalled in the bipolar thermal node
+
+The startup bench stopped with "timestep too small" in Q1 about 3 µs after the 10 µs supply ramp, while the core current rose from zero. The kit's npn13G2 carries a self-heating node, which ngspice could not follow at near-zero current. The array now sets selft=0 on its 25 devices. Q1's self-heating is about 16 mK at 1.4 µW, a reading offset near -0.08 °C that the trim removes to first order.
+
+## Sharper oscillator edges stalled the bipolar transient
+
+After the comparators were redesigned, the current and startup benches stopped with "timestep too small" in Q1 about 1.3 µs into steady oscillation, with a largest time step of 0.4 ns. In the current bench at the typical corner, a trtol of 7 and a gmin of 1e-15 stopped in the same way, and an abstol of 1e-12 stopped earlier. Self-heating on in the array ran, but it brings back the stall at the supply-ramp start. A largest time step of 0.2 ns ran, at about 30 % more CPU time. Every transient deck and the trim bench now use 0.2 ns.
+
+## Comparator delay above the plan's figure
+
+The plan assumed a comparator delay of 1.4 ns. The comparator bench at the typical corner measures 4.0 ns at 27 °C, 4.5 ns at -20 °C and 3.4 ns at 125 °C, which is 10.5 % of the half-period at 27 °C. A faster first stage would need more tail current, and the current bench at the typical corner already draws 33.7 µA of the 40 µA limit. The delay's typical part and its temperature slope are inside the frequency that the conversion is fitted to, so only its spread between corners enters the error. Its change between the supply ends is 0.018 ns, inside the plan's 0.06 ns. The spread between corners is measured in the next design step.
+
+## Error after trim missed with mismatch
+
+This failure is not fixed yet. In the trim bench (`signoff sim signoff/thermo.toml trim`, two samples at each corner) the worst error after trim was 3.08 °C at the typical corner and 3.68 °C at the fast corner, against the limit of 2.5 °C. The failing samples read high at 125 °C and low at -20 °C, which is the shape of a constant voltage added to ΔVBE, of about 2 mV. The op-amp is not the cause. The loop deck, run by hand with the kit's mismatch libraries at seeds 1 to 4 at the typical corner, gave an offset of 0.23 to 0.59 mV. The trim bench, run by hand at seeds 1 and 2 with mismatch in only one device group (MOS, HBT, or resistor and capacitor), stayed within 0.9 °C in each run. Since removing a group also changes the draws of the others, these runs don't yet single out a device. The likely source is the PMOS mirror. Its units of 2/4 µm run near weak inversion, where a threshold mismatch gives a current error that falls as 1/T. Between the core legs that error is a constant voltage across the resistor, and in the oscillator leg it is a gain error that the one-point trim can't remove. Larger mirror units, and a current ratio between the core legs that raises ΔVBE, are the fixes to try when the corners and mismatch are closed.
+
+## Trim bench lost its operating point at the slow corner
+
+In the trim bench at the slow corner with 20 samples, samples 7 and 9 stopped with "The operating point could not be simulated successfully" at 27 °C and 1.08 V, after gmin and source stepping had failed. The deck's start values were fixed at 0.55 V on the gate line and 0.68 V on the core nodes, a guess that assumed a source-gate voltage of 0.65 V at 1.2 V. The mirror actually runs near 0.49 V at the typical corner, so at 1.08 V the gate-line guess was about 0.16 V off. The start values now follow the supply and the temperature, at vdd - 0.49 V on the gate line and 0.688 V - 1.25 mV/K × (T - 27 °C) on the core nodes, taken from the trim bench's own operating points at the typical corner.
