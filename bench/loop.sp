@@ -94,13 +94,16 @@ meas ac dc_gain_db find gain_db at=1
 * The operating point of a loop with positive feedback still converges, to its
 * unstable balance, and its phase then starts near 180 degrees.
 meas ac dc_phase find gain_phase at=1
+* A positive loop is a measured failure, so it prints a margin of 0 and no error.
 if abs(dc_phase) > 90
-  echo Error: the loop gain starts at $&dc_phase degrees, so the feedback is positive
+  echo Check failed: the loop gain starts at $&dc_phase degrees, so the feedback is positive
   let pm_deg = 0
-  print dc_phase pm_deg
-  quit 1
+else
+  let pm_deg = 180+phase_at_ugf
 end
-let pm_deg = 180+phase_at_ugf
-print ugf_hz dc_gain_db pm_deg
+print ugf_hz dc_gain_db dc_phase pm_deg
+
+* report this run's CPU time
+shell python3 $ROOT/bench/cpu_time.py
 .endc
 .end

@@ -24,7 +24,7 @@ Findings of the plan review
      - An off thin-oxide switch leaks nA per µm at 125 °C and shunts its segment, and a narrow switch's on-resistance moves with the supply.
      - blocker
      - Switched segments sit at the top of the string. The switches are sg13_hv_nmos, 400/0.45 µm, because thin-oxide switches leaked their gate current into the string (see the design failures). The on-resistance drift between 27 °C and the slow corner's -20 °C is 0.07 % of R at code 255, above the 0.05 % budget line, and a conductance ladder is the planned fix.
-     - Ladder bench (``bench/ladder.sp``) at the fast corner at 125 °C and the slow corner at 1.08 V, which prints the error and its drift from 27 °C at codes 0, 127, 128 and 255.
+     - Ladder bench (``bench/ladder.sp``) at the fast corner at 125 °C and the slow corner at 1.08 V, which prints the error and its drift from 27 °C at codes 0, 127, 128 and 255. It is run by hand with ``signoff sim signoff/thermo.toml ladder --corner CORNER``. ``signoff run`` doesn't run it, since no row uses it.
    * - R3
      - A failed operating point silently becomes a transient one, and the loop bench then prints a phase margin for a railed op-amp.
      - major
@@ -44,7 +44,7 @@ Findings of the plan review
      - A weak first stage needs 2.4 ns on a 9.8 mV/ns ramp, and a latch fired by a 3 µA pull-up moves 0.2 ns across the supply.
      - major
      - Most comparator current is in the first stage, and the latch is fired from a driven edge.
-     - Comparator bench (``bench/comparator.sp``) on the real mirror and capacitor ramp at both supply ends and -20, 27 and 125 °C.
+     - Comparator bench (``bench/comparator.sp``) on the real mirror and capacitor ramp at both supply ends and -20, 27 and 125 °C. It is run by hand like the ladder bench, and ``signoff run`` doesn't run it.
    * - R7
      - With a NOR latch, both comparator outputs high discharge neither capacitor, and the oscillator stops.
      - major

@@ -6,7 +6,9 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-FIGURE = re.compile(r"cpu_seconds = ([0-9.]+)")
+# Decks print cpu_seconds, the trim bench prints ngspice_cpu_s
+FIGURE = re.compile(r"^(?:cpu_seconds|ngspice_cpu_s) = ([0-9.]+)", re.M)
+LOGS = ("run.log", "command.log")
 
 
 def main(argv):
@@ -20,7 +22,8 @@ def main(argv):
     seconds = defaultdict(float)
     runs = defaultdict(int)
     missing = defaultdict(int)
-    for log in sorted(spec.rglob("run.log")):
+    logs = [log for name in LOGS for log in spec.rglob(name)]
+    for log in sorted(logs):
         bench = log.relative_to(spec).parts[0]
         runs[bench] += 1
         found = FIGURE.findall(log.read_text(errors="replace"))
@@ -35,6 +38,11 @@ def main(argv):
         note = f"{missing[bench]} runs printed no CPU time" if missing[bench] else ""
         print(f"{bench:<12} {runs[bench]:>5} {seconds[bench]:>9.1f}  {note}")
     print(f"{'total':<12} {sum(runs.values()):>5} {sum(seconds.values()):>9.1f}")
+
+    # Fail when a run left no CPU time
+    if sum(missing.values()):
+        print(f"bench_cpu.py: {sum(missing.values())} runs printed no CPU time", file=sys.stderr)
+        return 1
     return 0
 
 

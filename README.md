@@ -30,13 +30,11 @@ Every figure below comes from the schematic (transistor level, estimated wire lo
 | ramp_settling | at most 1 % | 0.027 %, 0.035 %, 0.0093 % | tt, slow, fast | `signoff sim signoff/thermo.toml startup --corner CORNER` |
 | loop_phase_margin | at least 50° | 62.6°, 67.4°, 57.4° | tt, slow, fast | `signoff sim signoff/thermo.toml loop --corner CORNER` |
 | supply_current | at most 40 µA | 33.7 µA | tt | `signoff sim signoff/thermo.toml current --corner tt` |
-| error_after_trim | at most 2.5 °C | 3.08 °C in 2 samples, 2.85 °C in 18 of 20 samples, 3.68 °C in 2 samples (not met) | tt, slow, fast | `signoff sim signoff/thermo.toml trim --corner CORNER` with `--samples 2` at tt and fast |
-| error_after_trim_stretch | stretch goal, at most 1.5 °C | the same figures (not met) | tt, slow, fast | the same runs |
-| cold_start_yield | at least 0.95 | 16 of 18 samples, 0.89 (not met) | slow | the same run at the slow corner |
+| error_after_trim | at most 2.5 °C | 3.06 °C, 2.85 °C, 3.68 °C (not met, 19 of 20 samples gave a value at fast) | tt, slow, fast | trim bench, 20 samples a corner, in the CI run of commit 16f0ef9 |
+| error_after_trim_stretch | stretch goal, at most 1.5 °C | the same figures (not met) | tt, slow, fast | the same run |
+| cold_start_yield | at least 0.95 | 18 of 20 samples, 0.90 (not met) | slow | the same run |
 | logic_bench | 0 failures | 0 | none | `signoff sim signoff/thermo.toml logic` |
 | logic_reset | 0 unknown outputs | 0 | none | the same run |
-
-The trim figures come from the trim bench as it was before its start values followed the supply and temperature. The slow run then lost 2 of its 20 samples to a failed operating point, which is why it counts 18.
 
 Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`.
 

@@ -57,3 +57,7 @@ This failure is not fixed yet. In the trim bench (`signoff sim signoff/thermo.to
 ## Trim bench lost its operating point at the slow corner
 
 In the trim bench at the slow corner with 20 samples, samples 7 and 9 stopped with "The operating point could not be simulated successfully" at 27 °C and 1.08 V, after gmin and source stepping had failed. The deck's start values were fixed at 0.55 V on the gate line and 0.68 V on the core nodes, a guess that assumed a source-gate voltage of 0.65 V at 1.2 V. The mirror actually runs near 0.49 V at the typical corner, so at 1.08 V the gate-line guess was about 0.16 V off. The start values now follow the supply and the temperature, at vdd - 0.49 V on the gate line and 0.688 V - 1.25 mV/K × (T - 27 °C) on the core nodes, taken from the trim bench's own operating points at the typical corner.
+
+## Planted op-amp fault read as an error, not a failure
+
+In the CI run of commit 16f0ef9, the loop bench with the op-amp's inputs swapped printed "Error" for its positive loop and stopped, so the row gave no value at tt, and the sign-off could not count the fault as caught. A positive loop is a measured failure, so the bench now prints a margin of 0 with a plain message and ends normally.
