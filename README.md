@@ -20,7 +20,7 @@ pepper-thermo is an on-die temperature-to-frequency sensor for class-D audio amp
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, estimated wire loads) at the corner named, in the run named, on the cells of this commit. Nothing is drawn or extracted yet. The CI run of the commit (`.ci/run`) repeats each of them at every corner of the specification and prints its table.
+Every figure below comes from the schematic (transistor level, estimated wire loads) at the corner named, in the run named, on the cells of this commit. Nothing is drawn or extracted yet. The CI run of the commit (`.ci/run`) repeats each of them at every corner of the specification. It prints the rows that are not met, and you find every row's figure in `build/signoff/thermo/report.json` and in each run's log under `build/signoff/thermo/spec`.
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
