@@ -61,3 +61,7 @@ In the trim bench at the slow corner with 20 samples, samples 7 and 9 stopped wi
 ## Planted op-amp fault read as an error, not a failure
 
 In the CI run of commit 16f0ef9, the loop bench with the op-amp's inputs swapped printed "Error" for its positive loop and stopped, so the row gave no value at tt, and the sign-off could not count the fault as caught. A positive loop is a measured failure, so the bench now prints a margin of 0 with a plain message and ends normally.
+
+## Trim bench transient stalled in Q1 at the fast corner
+
+This failure is not fixed yet. In the CI runs of commits 16f0ef9 and e3c3a2e, fast sample 12 stopped with "Timestep too small" in Q1 of the array at 27 °C and 1.08 V, 0.84 µs into the run, at code 0. It is the same bipolar stall as the one met at start-up, now in a mismatch sample with the lowest ladder code. The sample gives no value, and the error-after-trim row stays pending with it. The fix to try is a ladder or array change that keeps Q1's current away from the stall, not a looser time step.
