@@ -1,6 +1,5 @@
 Comparator and latch delay
 
-.include ../cells/ptat_core.sp
 .include ../cells/relax_osc.sp
 .include ../cells/thermo_top.sp
 
@@ -32,7 +31,7 @@ CWL clk_out 0 20f
 set num_threads=1
 optran 1 1 1 0 10u 0
 save v(xtop.xosc.ramp1) v(xtop.xosc.ramp2) v(vref) v(xtop.xosc.q)
-save v(kelvin) v(xtop.xcore.e24) v(xtop.xcore.a) v(xtop.xcore.b) v(xtop.xcore.pgate) v(vdd)
+save v(kelvin) v(xtop.xcore.e24) v(xtop.xcore.a) v(xtop.xcore.b) v(xtop.pgate) v(vdd)
 
 * Half-periods 4 to 7 are averaged, so the start-up ones are skipped.
 set first = 4
@@ -65,7 +64,7 @@ foreach celsius -20 27 125
     let delta_vbe = 1.018*1.380649e-23*v(kelvin)[0]/1.602176634e-19*ln(24)
     let core_ratio = v(xtop.xcore.e24)[0]/delta_vbe
     let loop_offset_mv = 1000*(v(xtop.xcore.a)[0]-v(xtop.xcore.b)[0])
-    let gate_headroom = min(v(xtop.xcore.pgate)[0], v(vdd)[0]-v(xtop.xcore.pgate)[0])
+    let gate_headroom = min(v(xtop.pgate)[0], v(vdd)[0]-v(xtop.pgate)[0])
     print core_ratio loop_offset_mv gate_headroom
     if core_ratio < 0.7 or core_ratio > 1.3 or abs(loop_offset_mv) > 1 or gate_headroom < 0.15
       echo Error: the core operating point is outside its check at $celsius C and $supply V

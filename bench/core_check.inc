@@ -6,7 +6,7 @@ BKELVIN kelvin 0 V=temper+273.15
 * start values for the loop and the oscillator
 * The oscillator has no DC operating point of its own, so its latch and ramps are
 * held by .ic while ngspice solves the first transient's starting point.
-.nodeset v(xtop.xcore.pgate)=0.55 v(xtop.xcore.a)=0.68 v(xtop.xcore.b)=0.68
+.nodeset v(xtop.pgate)=0.55 v(xtop.xcore.a)=0.68 v(xtop.xcore.b)=0.68
 .param start_q={vdd} start_qb=0 start_ramp1=0 start_ramp2=0
 .ic v(xtop.xosc.q)={start_q} v(xtop.xosc.qb)={start_qb} v(xtop.xosc.ramp1)={start_ramp1} v(xtop.xosc.ramp2)={start_ramp2}
 
@@ -18,7 +18,7 @@ setplot tran1
 let delta_vbe = 1.018*1.380649e-23*v(kelvin)[0]/1.602176634e-19*ln(24)
 let core_ratio = v(xtop.xcore.e24)[0]/delta_vbe
 let loop_offset_mv = 1000*(v(xtop.xcore.a)[0]-v(xtop.xcore.b)[0])
-let gate_headroom = min(v(xtop.xcore.pgate)[0], v(vdd)[0]-v(xtop.xcore.pgate)[0])
+let gate_headroom = min(v(xtop.pgate)[0], v(vdd)[0]-v(xtop.pgate)[0])
 print core_ratio loop_offset_mv gate_headroom
 if core_ratio < 0.7 or core_ratio > 1.3 or abs(loop_offset_mv) > 1 or gate_headroom < 0.15
   echo Error: the core operating point is outside its check

@@ -1,6 +1,5 @@
 Analog supply current
 
-.include ../cells/ptat_core.sp
 .include ../cells/relax_osc.sp
 .include ../cells/thermo_top.sp
 
@@ -32,7 +31,7 @@ CWL clk_out 0 20f
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
-save v(clk_out) i(vsup) v(kelvin) v(vdd) v(xtop.xcore.e24) v(xtop.xcore.a) v(xtop.xcore.b) v(xtop.xcore.pgate)
+save v(clk_out) i(vsup) v(kelvin) v(vdd) v(xtop.xcore.e24) v(xtop.xcore.a) v(xtop.xcore.b) v(xtop.pgate)
 
 * mean over whole periods, after three
 tran 0.1n 2.2u 0 0.2n

@@ -1,6 +1,5 @@
 Supply shift at 27 C
 
-.include ../cells/ptat_core.sp
 .include ../cells/relax_osc.sp
 .include ../cells/thermo_top.sp
 
@@ -32,7 +31,7 @@ CWL clk_out 0 20f
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
-save v(clk_out) v(kelvin) v(vdd) v(xtop.xcore.e24) v(xtop.xcore.a) v(xtop.xcore.b) v(xtop.xcore.pgate)
+save v(clk_out) v(kelvin) v(vdd) v(xtop.xcore.e24) v(xtop.xcore.a) v(xtop.xcore.b) v(xtop.pgate)
 
 * frequency at both supply ends, ten periods after three
 alterparam vdd=1.08

@@ -1,6 +1,5 @@
 Whole sensor with its counter
 
-.include ../cells/ptat_core.sp
 .include ../cells/relax_osc.sp
 .include ../cells/thermo_top.sp
 
@@ -40,7 +39,7 @@ RRST rstn_source rstn 100
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
-save v(osc) v(sysclk) v(valid) v(count10) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) v(kelvin) v(vdd) v(xtop.xcore.e24) v(xtop.xcore.a) v(xtop.xcore.b) v(xtop.xcore.pgate)
+save v(osc) v(sysclk) v(valid) v(count10) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) v(kelvin) v(vdd) v(xtop.xcore.e24) v(xtop.xcore.a) v(xtop.xcore.b) v(xtop.pgate)
 
 * one analysis only, since the Icarus image can't be run twice
 tran 0.1n 64.5u 0 0.2n

@@ -73,7 +73,7 @@ TEMPERATURE_TOLERANCE_K = 0.01
 SUPPLY_TOLERANCE_V = 0.01
 
 SAVED = ("v(clk_out)", "v(kelvin)", "v(vdd)", "v(xtop.xcore.e24)", "v(xtop.xcore.a)",
-         "v(xtop.xcore.b)", "v(xtop.xcore.pgate)")
+         "v(xtop.xcore.b)", "v(xtop.pgate)")
 WAVEFORM_FILE = "clock.txt"
 
 
@@ -92,8 +92,7 @@ def figure(name, value):
 DECK = """Trim bench at one corner and sample
 .include "{header}"
 .include "{netlist}"
-{standard_cells}.include "{root}/cells/ptat_core.sp"
-.include "{root}/cells/relax_osc.sp"
+{standard_cells}.include "{root}/cells/relax_osc.sp"
 .include "{root}/cells/thermo_top.sp"
 
 * Every source ramps from 0 at t = 0 when ramp = 1, and is flat when ramp = 0.
@@ -121,7 +120,7 @@ BKELVIN kelvin 0 V=temper+273.15
 * They follow the supply and the temperature as the typical operating point does. A fixed
 * guess at 27 C and 1.2 V let the operating point fail in some mismatch samples at the
 * slow corner at 1.08 V.
-.nodeset v(xtop.xcore.pgate)={{(vdd-0.49+gateshift)*(1-ramp)}}
+.nodeset v(xtop.pgate)={{(vdd-0.49+gateshift)*(1-ramp)}}
 + v(xtop.xcore.a)={{(0.688-0.00125*(celsius-27))*(1-ramp)}}
 + v(xtop.xcore.b)={{(0.688-0.00125*(celsius-27))*(1-ramp)}}
 .ic v(xtop.xosc.q)={{vdd*(1-ramp)}} v(xtop.xosc.qb)=0 v(xtop.xosc.ramp1)=0 v(xtop.xosc.ramp2)=0
@@ -209,7 +208,7 @@ def check_core(values, temperature_c, supply_v, label):
     delta_vbe = EMISSION * BOLTZMANN * kelvin / CHARGE * math.log(AREA_RATIO)
     core_ratio = values["v(xtop.xcore.e24)[0]"] / delta_vbe
     loop_offset_mv = 1000.0 * (values["v(xtop.xcore.a)[0]"] - values["v(xtop.xcore.b)[0]"])
-    pgate = values["v(xtop.xcore.pgate)[0]"]
+    pgate = values["v(xtop.pgate)[0]"]
     headroom = min(pgate, values["v(vdd)[0]"] - pgate)
     if not CORE_RATIO_RANGE[0] <= core_ratio <= CORE_RATIO_RANGE[1]:
         raise BenchError(f"{label}: core_ratio {core_ratio:.4f} is outside "

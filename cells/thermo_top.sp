@@ -1,8 +1,8 @@
 * Temperature sensor top
 
 .subckt thermo_top vdd vss vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk_out
-* PTAT core with its mirror legs
-XCORE vdd vss iosc ibias rdy trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ptat_core
+* PTAT core with its mirror legs, its loop closed on the gate line
+XCORE vdd vss iosc ibias rdy pgate pgate trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ptat_core
 
 * oscillator and output buffer
 XOSC iosc ibias vref rdy osc vdd vss relax_osc

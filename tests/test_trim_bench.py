@@ -113,7 +113,7 @@ def test_largest_error_in_both_orders():
 def core_values(kelvin=300.15, vdd=1.2, e24=0.0837, a=0.680, b=0.6802, pgate=0.55):
     return {"v(kelvin)[0]": kelvin, "v(vdd)[0]": vdd, "v(xtop.xcore.e24)[0]": e24,
             "v(xtop.xcore.a)[0]": a, "v(xtop.xcore.b)[0]": b,
-            "v(xtop.xcore.pgate)[0]": pgate}
+            "v(xtop.pgate)[0]": pgate}
 
 
 def test_core_check_passes_the_design_point():
