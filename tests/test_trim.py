@@ -13,7 +13,7 @@ from thermo.trim import (CODE_MIDDLE, NORMAL_WINDOW_S, TEST_WINDOW_S, TrimError,
                          run_trim, trim_code, window_count, window_phases)
 
 ROOT = Path(__file__).resolve().parent.parent
-STEP = 1.0 / 639
+STEP = 1.0 / 624
 SEEDS = range(20)
 
 
@@ -29,13 +29,13 @@ def test_windows():
 
 
 def test_resistance_ratio():
-    # Short one sixteenth of a unit per code, from 767 sixteenths at code 0
+    # Take one 32nd of a unit per code, from 752 32nds at code 0
     assert resistance_ratio(128) == 1.0
-    assert resistance_ratio(0) == pytest.approx(767 / 639)
-    assert resistance_ratio(255) == pytest.approx(512 / 639)
+    assert resistance_ratio(0) == pytest.approx(752 / 624)
+    assert resistance_ratio(255) == pytest.approx(497 / 624)
     assert resistance_ratio(128) - resistance_ratio(129) == pytest.approx(STEP)
-    assert resistance_ratio(0) == pytest.approx(1.2003, abs=1e-4)
-    assert resistance_ratio(255) == pytest.approx(0.8013, abs=1e-4)
+    assert resistance_ratio(0) == pytest.approx(1.2051, abs=1e-4)
+    assert resistance_ratio(255) == pytest.approx(0.7965, abs=1e-4)
 
 
 def test_code_bits():
@@ -55,8 +55,8 @@ def test_bad_code_fails(code):
 
 def test_count_follows_one_over_r():
     assert count_at_code(16000, 128) == pytest.approx(16000)
-    assert count_at_code(16000, 0) == pytest.approx(16000 * 639 / 767)
-    assert count_at_code(16000, 255) == pytest.approx(19968.75)
+    assert count_at_code(16000, 0) == pytest.approx(16000 * 624 / 752)
+    assert count_at_code(16000, 255) == pytest.approx(20088.5312, abs=1e-4)
     assert count_at_code(16000, 255) > count_at_code(16000, 254) > 16000
     assert count_at_code(16000, 0) < count_at_code(16000, 1) < 16000
 
@@ -116,8 +116,8 @@ def test_trim_code_direction():
     fast = trim_code(16256)
     slow = trim_code(15744)
     print(f"fast {fast}, slow {slow}")
-    assert fast.code == 118 and fast.ideal_code == pytest.approx(117.776)
-    assert slow.code == 138 and slow.ideal_code == pytest.approx(138.224)
+    assert fast.code == 118 and fast.ideal_code == pytest.approx(118.016)
+    assert slow.code == 138 and slow.ideal_code == pytest.approx(137.984)
     assert not fast.saturated and not slow.saturated
 
 
@@ -133,14 +133,14 @@ def test_trim_code_saturation_both_ends():
     slow = trim_code(12000)
     assert (fast.code, fast.saturated) == (0, True)
     assert (slow.code, slow.saturated) == (255, True)
-    assert fast.ideal_code == pytest.approx(-31.75)
-    assert slow.ideal_code == pytest.approx(287.75)
+    assert fast.ideal_code == pytest.approx(-28.0)
+    assert slow.ideal_code == pytest.approx(284.0)
 
     # Saturate only past the rounding edge of each end code
-    assert trim_code(12810) == trim.TrimCode(255, pytest.approx(255.4006, abs=1e-4), False)
-    assert trim_code(12805).saturated
-    assert trim_code(19215) == trim.TrimCode(0, pytest.approx(-0.3991, abs=1e-4), False)
-    assert trim_code(19220).saturated
+    assert trim_code(12733) == trim.TrimCode(255, pytest.approx(255.413, abs=1e-4), False)
+    assert trim_code(12728).saturated
+    assert trim_code(19292) == trim.TrimCode(0, pytest.approx(-0.388, abs=1e-4), False)
+    assert trim_code(19297).saturated
 
 
 def test_trim_code_lands_within_half_a_step():
@@ -148,7 +148,7 @@ def test_trim_code_lands_within_half_a_step():
         result = trim_code(n_mid)
         error = count_at_code(n_mid, result.code) / 16000 - 1.0
         assert not result.saturated, n_mid
-        assert abs(error) <= 0.5 / (767 - result.code) * 1.0001, n_mid
+        assert abs(error) <= 0.5 / (752 - result.code) * 1.0001, n_mid
 
 
 @pytest.mark.parametrize("n_mid", [0, -5, 1.5, float("nan"), "16000", True, None])
@@ -166,9 +166,9 @@ def test_bad_target_fails(n_target):
 def test_r1_normal_window_cannot_trim_250_4():
     # Target a 250-count window, where one count is 0.4 %
     part = oscillator(250.4)
-    ideal = 767 - 639 * 250.4 / 250
-    print(f"ideal code {ideal:.3f}")
-    assert ideal == pytest.approx(126.9776)
+    ideal = 752 - 624 * 250.4 / 250
+    print(f"ideal code {ideal:.4f}")
+    assert ideal == pytest.approx(127.0016)
 
     # Read single normal windows
     normal_codes = set()
@@ -176,8 +176,10 @@ def test_r1_normal_window_cannot_trim_250_4():
         count = window_count(part(CODE_MIDDLE), NORMAL_WINDOW_S, phase)
         normal_codes.add(trim_code(count, n_target=250).code)
     print(f"normal-window codes {sorted(normal_codes)}")
-    assert normal_codes == {125, 128}
-    assert all(abs(code - ideal) > 1.0 for code in normal_codes)
+    # Miss the ideal by a whole step on either side, never landing on it
+    assert normal_codes == {126, 128}
+    misses = sorted(abs(code - ideal) for code in normal_codes)
+    assert misses == pytest.approx([0.9984, 1.0016], abs=1e-4)
 
     # Read the long window
     for seed in SEEDS:
@@ -191,7 +193,7 @@ def test_r1_normal_window_cannot_trim_250_4():
 
 def test_r1_long_window_trims_500_37():
     part = oscillator(500.37)
-    ideal = 767 - 639 * 500.37 / 500
+    ideal = 752 - 624 * 500.37 / 500
     print(f"ideal code {ideal:.4f}")
 
     # Round single normal windows to either side
@@ -230,7 +232,7 @@ def test_run_trim_reads_at_the_new_code():
     result = run_trim(part, 9)
     assert codes == [128, result.code]
     assert result.n_mid == 16800
-    assert result.code == 96
+    assert result.code == 97
     assert result.n_verify == pytest.approx(16000, abs=16000 * STEP)
 
 

@@ -20,8 +20,8 @@ CODE_MIN = 0
 CODE_MAX = 255
 CODE_MIDDLE = 128
 
-# A set bit shorts its segment, so R(code) = R_unit (767 - code) / 16
-STRING_SIXTEENTHS = 767
+# A set bit lowers its segment by 2^bit / 32 of a unit, so R(code) = R_unit (752 - code) / 32
+STRING_STEPS = 752
 
 # Long-window count of the typical part at 27 C
 DEFAULT_TARGET_COUNT = 16000
@@ -77,8 +77,8 @@ def _code(value):
 
 
 def resistance_ratio(code):
-    """Return R(code) / R(128) = (767 - code) / 639."""
-    return (STRING_SIXTEENTHS - _code(code)) / (STRING_SIXTEENTHS - CODE_MIDDLE)
+    """Return R(code) / R(128) = (752 - code) / 624."""
+    return (STRING_STEPS - _code(code)) / (STRING_STEPS - CODE_MIDDLE)
 
 
 def code_bits(code):
@@ -128,16 +128,16 @@ def _generator(seed):
 def trim_code(n_mid, n_target=DEFAULT_TARGET_COUNT):
     """Return the code that brings the count read at the middle code to n_target.
 
-    With N proportional to 1/R, N(code) = n_mid 639 / (767 - code), so the
-    ideal code is 767 - 639 n_mid / n_target. It is rounded half up and
+    With N proportional to 1/R, N(code) = n_mid 624 / (752 - code), so the
+    ideal code is 752 - 624 n_mid / n_target. It is rounded half up and
     clamped to 0..255, and a clamped code is flagged.
     """
     n_mid = _count(n_mid, "n_mid")
     n_target = _positive_number(n_target, "n_target")
 
     # Solve for the code
-    middle = STRING_SIXTEENTHS - CODE_MIDDLE
-    ideal = STRING_SIXTEENTHS - middle * n_mid / n_target
+    middle = STRING_STEPS - CODE_MIDDLE
+    ideal = STRING_STEPS - middle * n_mid / n_target
     rounded = math.floor(ideal + 0.5)
 
     # Clamp to the register
