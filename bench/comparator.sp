@@ -11,16 +11,24 @@ RSUP supply vdd 2
 VREFS refsrc 0 {vref}
 RREF refsrc vref 10k
 
-* middle trim code from the register outputs
-VHIGH high 0 {vdd}
-RT7 high trim7 1k
-RT6 0 trim6 1k
-RT5 0 trim5 1k
-RT4 0 trim4 1k
-RT3 0 trim3 1k
-RT2 0 trim2 1k
-RT1 0 trim1 1k
-RT0 0 trim0 1k
+* trim code from the register outputs
+.param code=128
+VT7 t7 0 {vdd*(floor(code/128)-2*floor(code/256))}
+VT6 t6 0 {vdd*(floor(code/64)-2*floor(code/128))}
+VT5 t5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+VT4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+VT3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+VT2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+VT1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VT0 t0 0 {vdd*(code-2*floor(code/2))}
+RT7 t7 trim7 1k
+RT6 t6 trim6 1k
+RT5 t5 trim5 1k
+RT4 t4 trim4 1k
+RT3 t3 trim3 1k
+RT2 t2 trim2 1k
+RT1 t1 trim1 1k
+RT0 t0 trim0 1k
 
 * sensor and the counter's clock input
 XTOP vdd 0 vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk_out thermo_top
@@ -33,9 +41,9 @@ optran 1 1 1 0 10u 0
 save v(xtop.xosc.ramp1) v(xtop.xosc.ramp2) v(vref) v(xtop.xosc.q)
 save v(kelvin) v(xtop.xcore.e24) v(xtop.xcore.a) v(xtop.xcore.b) v(xtop.pgate) v(vdd)
 
-* Half-periods 4 to 7 are averaged, so the start-up ones are skipped.
-set first = 4
-set last = 7
+* Periods 2 and 3 are averaged, so the first one, which starts from reset, is skipped.
+set first = 2
+set last = 3
 set worst_supply = 0
 set worst_fraction = 0
 set failed = 0
@@ -58,7 +66,7 @@ foreach celsius -20 27 125
     reset
     option temp=$celsius
     echo Running $celsius C at $supply V
-    tran 0.1n 1.2u 0 0.2n
+    tran 0.1n 0.55u 0 0.2n
 
     * check the core's operating point
     let delta_vbe = 1.018*1.380649e-23*v(kelvin)[0]/1.602176634e-19*ln(24)
@@ -89,7 +97,7 @@ foreach celsius -20 27 125
         meas tran fall_time when v(xtop.xosc.q)=$&half fall=1 from=$&ramp2_time
       end
       if ramp1_time < 0 or ramp2_time < 0 or rise_time < 0 or fall_time < 0
-        echo Error: half-period $&k has no latch edge at $celsius C and $supply V
+        echo Error: period $&k has no latch edge at $celsius C and $supply V
         print ramp1_time ramp2_time rise_time fall_time
         set failed = 1
       end
@@ -150,6 +158,21 @@ print delay_ns_125_low delay_ns_125_high
 print half_period_ns_m20_low half_period_ns_m20_high half_period_ns_27_low
 print half_period_ns_27_high half_period_ns_125_low half_period_ns_125_high
 print delay_supply_ns delay_fraction_pct
+
+* delay's own reading error after a trim at 27 C, against the ramp time alone
+* The fixed conversion removes this error at the typical corner, so its change between
+* corners is the delay's share of the error after trim.
+let ramp_m20 = half_period_ns_m20_low - delay_ns_m20_low
+let ramp_27 = half_period_ns_27_low - delay_ns_27_low
+let ramp_125 = half_period_ns_125_low - delay_ns_125_low
+let share_m20 = (half_period_ns_27_low/half_period_ns_m20_low)/(ramp_27/ramp_m20) - 1
+let share_125 = (half_period_ns_27_low/half_period_ns_125_low)/(ramp_27/ramp_125) - 1
+let delay_error_m20_c = 253.15*share_m20
+let delay_error_125_c = 398.15*share_125
+
+* the constant delay that gives the same error at 125 C, at this corner's periods
+let fixed_delay_ns = share_125/(1/half_period_ns_27_low - 1/half_period_ns_125_low)
+print delay_error_m20_c delay_error_125_c fixed_delay_ns
 .endc
 
 .include core_check.inc

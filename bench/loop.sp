@@ -85,7 +85,8 @@ IINJECT 0 pgate dc 0 ac 0
 BKELVIN kelvin 0 V=temper+273.15
 
 * start values for the loop
-.nodeset v(pgate)={vdd-0.49} v(amp_out)={vdd-0.49} v(xcore.a)=0.68 v(xcore.b)=0.68
+.nodeset v(pgate)={vdd-0.52} v(amp_out)={vdd-0.52} v(xcore.a)=0.7 v(xcore.b)=0.7 v(xcore.e24)=0.085
++ v(ibias)=0.45 v(rdy)={vdd} v(iosc)=0.25
 
 .control
 set num_threads=1

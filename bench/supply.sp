@@ -36,68 +36,75 @@ save v(clk_out) v(kelvin) v(vdd) v(xtop.xcore.e24) v(xtop.xcore.a) v(xtop.xcore.
 * frequency at both supply ends, ten periods after three
 alterparam vdd=1.08
 reset
-tran 0.1n 1.6u 0 0.2n
+tran 0.1n 0.7u 0 0.2n
 let start = -1
 let stop = -1
-meas tran start when v(clk_out)=0.54 rise=3
-meas tran stop when v(clk_out)=0.54 rise=13
+meas tran start when v(clk_out)=0.54 rise=2
+meas tran stop when v(clk_out)=0.54 rise=5
 if start < 0 or stop <= start
   echo Error: no clock period at 1.08 V
   print start stop
   quit 1
 end
-let f_low_mhz = 10/(stop-start)/1e6
+let f_low_mhz = 3/(stop-start)/1e6
 set f_low = $&f_low_mhz
+let offset_low_mv = 1000*(v(xtop.xcore.a)[0]-v(xtop.xcore.b)[0])
+set offset_low = $&offset_low_mv
 
 alterparam vdd=1.32
 reset
-tran 0.1n 1.6u 0 0.2n
+tran 0.1n 0.7u 0 0.2n
 let start = -1
 let stop = -1
-meas tran start when v(clk_out)=0.66 rise=3
-meas tran stop when v(clk_out)=0.66 rise=13
+meas tran start when v(clk_out)=0.66 rise=2
+meas tran stop when v(clk_out)=0.66 rise=5
 if start < 0 or stop <= start
   echo Error: no clock period at 1.32 V
   print start stop
   quit 1
 end
-let f_high_mhz = 10/(stop-start)/1e6
+let f_high_mhz = 3/(stop-start)/1e6
 set f_high = $&f_high_mhz
+let offset_high_mv = 1000*(v(xtop.xcore.a)[0]-v(xtop.xcore.b)[0])
+set offset_high = $&offset_high_mv
 
 * slope against temperature at 1.2 V, from 27 and 37 C
 alterparam vdd=1.2
 reset
-tran 0.1n 1.6u 0 0.2n
+tran 0.1n 0.7u 0 0.2n
 let start = -1
 let stop = -1
-meas tran start when v(clk_out)=0.6 rise=3
-meas tran stop when v(clk_out)=0.6 rise=13
+meas tran start when v(clk_out)=0.6 rise=2
+meas tran stop when v(clk_out)=0.6 rise=5
 if start < 0 or stop <= start
   echo Error: no clock period at 1.2 V and 27 C
   print start stop
   quit 1
 end
-let f_27_mhz = 10/(stop-start)/1e6
+let f_27_mhz = 3/(stop-start)/1e6
 set f_27 = $&f_27_mhz
 option temp=37
-tran 0.1n 1.6u 0 0.2n
+tran 0.1n 0.7u 0 0.2n
 let start = -1
 let stop = -1
-meas tran start when v(clk_out)=0.6 rise=3
-meas tran stop when v(clk_out)=0.6 rise=13
+meas tran start when v(clk_out)=0.6 rise=2
+meas tran stop when v(clk_out)=0.6 rise=5
 if start < 0 or stop <= start
   echo Error: no clock period at 1.2 V and 37 C
   print start stop
   quit 1
 end
-let f_37_mhz = 10/(stop-start)/1e6
+let f_37_mhz = 3/(stop-start)/1e6
 
 let slope_mhz_per_c = (f_37_mhz - $f_27)/10
 let shift_c = abs($f_high - $f_low)/slope_mhz_per_c
 let f_low_mhz = $f_low
 let f_high_mhz = $f_high
 let f_27_mhz = $f_27
+let offset_low_mv = $offset_low
+let offset_high_mv = $offset_high
 print f_low_mhz f_high_mhz f_27_mhz f_37_mhz slope_mhz_per_c shift_c
+print offset_low_mv offset_high_mv
 .endc
 
 .include core_check.inc

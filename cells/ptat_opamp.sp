@@ -10,9 +10,9 @@ XMB nbias nbias vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4
 * tail, twice the diode for 1.0 uA
 XMT tail nbias vss vss sg13_lv_nmos w=4u l=4u ng=2 as=0.9p ad=0.9p ps=6.4u pd=6.4u
 
-* input pair, 400 um2 each for an offset sigma near 0.3 mV, weak inversion at 0.5 uA
-XM1 f1 inn tail vss sg13_lv_nmos w=40u l=10u ng=4 as=7.5p ad=6p ps=48u pd=40u
-XM2 f2 inp tail vss sg13_lv_nmos w=40u l=10u ng=4 as=7.5p ad=6p ps=48u pd=40u
+* input pair, 800 um2 each for an offset sigma near 0.25 mV, weak inversion at 0.5 uA
+XM1 f1 inn tail vss sg13_lv_nmos w=80u l=10u ng=8 as=14.4p ad=12p ps=92.8u pd=80u
+XM2 f2 inp tail vss sg13_lv_nmos w=80u l=10u ng=8 as=14.4p ad=12p ps=92.8u pd=80u
 
 * folded source bias, 1 uA into a diode of the same size
 * The folded sources get their own master. On the core gate line their long channels carry far
@@ -47,15 +47,17 @@ XNCP vnc pbias vdd vdd sg13_lv_pmos w=5u l=16u ng=1 as=1.1p ad=1.1p ps=8.6u pd=8
 * second stage, 2 uA at twice the load density, so x sits above the load cascodes at the fast corner
 XM5 out x vss vss sg13_lv_nmos w=8u l=40u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 
-* output diode, four core mirror units, so the output is the mirror master and can't latch low
-XM6 out out vdd vdd sg13_lv_pmos w=8u l=4u ng=4 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+* output diode, four 4/8 um bias units of the mirror, so the output is the mirror master
+* and can't latch low
+XM6 out out vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u
 
 * Miller compensation with a nulling resistor
-* 450 um of rppd (about 117 k) puts the zero near the gate line's pole, since 180 um
-* left 48 degrees at the fast corner once the mirror and ladder loads were final.
-XRZ x xz vss rppd w=1e-6 l=450e-6
-* 55 x 55 um, about 4.5 pF, for a crossover near 135 kHz
-XCC xz out cap_cmim w=55e-6 l=55e-6
+* The large mirror puts about 20 pF on the gate line, whose pole then sits near 250 kHz.
+* The capacitor holds the crossover near 110 kHz, and 750 um of rppd (about 195 k) puts
+* the zero onto the gate line's pole.
+XRZ x xz vss rppd w=1e-6 l=750e-6
+* 78 x 78 um, about 9 pF
+XCC xz out cap_cmim w=78e-6 l=78e-6
 
 * estimated wire loads
 CWX x vss 10f

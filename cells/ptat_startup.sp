@@ -1,8 +1,8 @@
 * PTAT core start-up
 
 .subckt ptat_startup pgate nbias vdd vss rdy
-* copy of the core current, one mirror unit (0.5 uA when running)
-XMC sense pgate vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* copy of the core current, one 4/8 um bias unit of the mirror (0.5 uA when running)
+XMC sense pgate vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ratio sink, a quarter of the op-amp bias diode, so a running core always holds sense high
 XMS sense nbias vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.2p ad=0.2p ps=1.6u pd=1.6u

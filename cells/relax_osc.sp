@@ -9,13 +9,18 @@ XCB ibias vss cap_cmim w=18u l=18u
 * decouple vref, 1.35 pF against the 10 kOhm feed
 XCV vref vss cap_cmim w=30u l=30u
 
-* timing capacitors, 0.36 pF each plus the ramp node, for 12 MHz at 27 C with the comparator delay
-XC1 ramp1 vss cap_cmim w=15.5u l=15.5u
-XC2 ramp2 vss cap_cmim w=15.5u l=15.5u
+* timing capacitors, 0.35 pF each plus the ramp node, for 12 MHz at 27 C with the comparator delay
+XC1 ramp1 vss cap_cmim w=15.2u l=15.2u
+XC2 ramp2 vss cap_cmim w=15.2u l=15.2u
 
 * steer iosc, 1 um wide so it still passes 4 uA onto a 0.4 V ramp at ss, -20 C and 1.08 V
 XS1 ramp1 steer1 iosc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS2 ramp2 q iosc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS2 ramp2 steer2 iosc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* charge-compensation dummies, drain and source on the ramp, gates driven opposite to the steering switches
+* A steering switch that closes takes its channel charge from the ramp, a step that grows with
+* the supply. Each dummy returns the same charge at that instant.
+XSD1 ramp1 steer1b ramp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSD2 ramp2 steer2b ramp2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * discharge, minimum width for low leakage at 125 C
 XD1 ramp1 reset1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XD2 ramp2 reset2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -32,9 +37,23 @@ XPR2 above2 vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 * latch fired directly by the comparator outputs, q high charges C2
 XL above1 above2 q qb vdd vss osc_latch
 
-* steer1 = not q
-XI3N steer1 q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XI3P steer1 q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* steer1 = nor(q, reset1), steer2 = nor(qb, reset2)
+* A steering switch closes only after its capacitor's discharge switch has opened. Closed
+* together for some 50 ps, they drained part of the iosc node's charge to ground, a loss
+* that moved the frequency by 0.2 % between the supply ends.
+XN1A steer1 q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XN1B steer1 reset1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP1A n1p q vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XP1B steer1 reset1 n1p vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XN2A steer2 qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XN2B steer2 reset2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP2A n2p qb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XP2B steer2 reset2 n2p vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* dummy drives, steer1b = not steer1, steer2b = not steer2
+XD1N steer1b steer1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XD1P steer1b steer1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XD2N steer2b steer2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XD2P steer2b steer2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * reset1 = not qb
 XI4N reset1 qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XI4P reset1 qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -60,6 +79,9 @@ CWG3 g3n vss 0.3f
 CWQ q vss 2f
 CWQB qb vss 2f
 CWT1 steer1 vss 1f
+CWT4 steer2 vss 1f
+CWN1 n1p vss 0.3f
+CWN2 n2p vss 0.3f
 CWT2 reset1 vss 1f
 CWT3 reset2 vss 1f
 CWO out vss 2f
