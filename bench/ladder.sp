@@ -152,8 +152,11 @@ let error255 = error_corner[255]
 let switch_error_pct = vecmax(abs(error_corner))
 print error0 error127 error128 error255 switch_error_pct
 
-* drift from 27 C at the corner's supply, at every code
+* drift from 27 C at the corner's supply, at every code, against the middle code's
+* The string's own coefficient is the same at every code and the fixed conversion removes
+* it, so only the part that moves with the code reaches the reading.
 let drift = error_corner - errors[256,511]
+let drift = drift - drift[128]
 let drift0 = drift[0]
 let drift127 = drift[127]
 let drift128 = drift[128]
@@ -169,12 +172,13 @@ while code < 256
 end
 print drift0 drift127 drift128 drift255 switch_drift_pct worst_drift_code
 
-* drift from the trim point to each read of the trim bench, at every code
+* drift from the trim point to each read of the trim bench, at every code, against the middle code's
 let error_trim = errors[512,767]
 let read_drift_pct = 0
 let point = 3
 while point < 9
-  let read_drift = abs(errors[256*point,256*point+255] - error_trim)
+  let read_change = errors[256*point,256*point+255] - error_trim
+  let read_drift = abs(read_change - read_change[128])
   let read_drift_pct = max(read_drift_pct, vecmax(read_drift))
   let point = point + 1
 end

@@ -103,5 +103,8 @@ let iosc_trim_ua = 1e6*$iosc_trim
 print iosc_trim_ua
 print leg_error_m20_low_c leg_error_27_low_c leg_error_125_low_c
 print leg_error_m20_high_c leg_error_27_high_c leg_error_125_high_c
+
+* report this run's CPU time
+shell python3 $ROOT/bench/cpu_time.py
 .endc
 .end

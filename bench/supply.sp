@@ -68,7 +68,7 @@ set f_high = $&f_high_mhz
 let offset_high_mv = 1000*(v(xtop.xcore.a)[0]-v(xtop.xcore.b)[0])
 set offset_high = $&offset_high_mv
 
-* slope against temperature at 1.2 V, from 27 and 37 C
+* slope against temperature at 1.2 V, from the bench's temperature and 10 C above
 alterparam vdd=1.2
 reset
 tran 0.1n 0.7u 0 0.2n
@@ -77,33 +77,35 @@ let stop = -1
 meas tran start when v(clk_out)=0.6 rise=2
 meas tran stop when v(clk_out)=0.6 rise=5
 if start < 0 or stop <= start
-  echo Error: no clock period at 1.2 V and 27 C
+  echo Error: no clock period at 1.2 V
   print start stop
   quit 1
 end
-let f_27_mhz = 3/(stop-start)/1e6
-set f_27 = $&f_27_mhz
-option temp=37
+let f_nominal_mhz = 3/(stop-start)/1e6
+set f_nominal = $&f_nominal_mhz
+* 10 C above the bench's own temperature
+let hotter = v(kelvin)[0] - 273.15 + 10
+option temp=$&hotter
 tran 0.1n 0.7u 0 0.2n
 let start = -1
 let stop = -1
 meas tran start when v(clk_out)=0.6 rise=2
 meas tran stop when v(clk_out)=0.6 rise=5
 if start < 0 or stop <= start
-  echo Error: no clock period at 1.2 V and 37 C
+  echo Error: no clock period at 1.2 V and 10 C above
   print start stop
   quit 1
 end
-let f_37_mhz = 3/(stop-start)/1e6
+let f_hotter_mhz = 3/(stop-start)/1e6
 
-let slope_mhz_per_c = (f_37_mhz - $f_27)/10
+let slope_mhz_per_c = (f_hotter_mhz - $f_nominal)/10
 let shift_c = abs($f_high - $f_low)/slope_mhz_per_c
 let f_low_mhz = $f_low
 let f_high_mhz = $f_high
-let f_27_mhz = $f_27
+let f_nominal_mhz = $f_nominal
 let offset_low_mv = $offset_low
 let offset_high_mv = $offset_high
-print f_low_mhz f_high_mhz f_27_mhz f_37_mhz slope_mhz_per_c shift_c
+print f_low_mhz f_high_mhz f_nominal_mhz f_hotter_mhz slope_mhz_per_c shift_c
 print offset_low_mv offset_high_mv
 .endc
 

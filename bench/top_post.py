@@ -17,6 +17,10 @@ DATA_FILE = "top_counter.txt"
 COUNT_BITS = 11
 COLUMNS = ["time", "osc", "sysclk", "valid"] + [f"count{bit}" for bit in reversed(range(COUNT_BITS))]
 WINDOW_CYCLES = 256
+SYSTEM_CLOCK_HZ = 12.288e6
+
+# The counted window may differ from 256 periods of 12.288 MHz by this share.
+WINDOW_TOLERANCE = 1e-3
 
 # The counter samples its Gray buses this many sysclk edges before the edge
 # that loads count and raises valid.
@@ -97,35 +101,53 @@ def read_count(record, when, vdd):
 
 
 def judge(record, vdd):
-    """Return the count of the last complete window and the oscillator half-periods in it."""
+    """Return the count of the last complete window and the oscillator half-periods in it.
+
+    The window is the WINDOW_CYCLES sysclk cycles before the edge that loaded the
+    last complete valid pulse, so one counted window after the discarded one suffices.
+    """
     if not (np.isfinite(vdd) and vdd > 0):
         raise RecordError(f"vdd must be a positive number, not {vdd}")
     threshold = vdd / 2
     time = record["time"]
 
-    # Find the last two strobes
+    # Find the last strobe
     found = strobes(time, record["valid"], threshold)
     print(f"{len(found)} complete valid pulses", flush=True)
-    if len(found) < 2:
-        raise RecordError(f"the record holds {len(found)} complete valid pulses, and two are needed")
-    (first_rise, _), (last_rise, last_middle) = found[-2:]
+    if not found:
+        raise RecordError("the record holds no complete valid pulse")
+    last_rise, last_middle = found[-1]
 
-    # Find the sysclk edge that loaded each strobe
+    # Find the sysclk edge that loaded it and the one a window earlier
     clock, _ = edges(time, record["sysclk"], threshold)
     if clock.size < 2:
         raise RecordError("sysclk has fewer than two rising edges")
-    period = np.median(np.diff(clock))
-    loads = np.searchsorted(clock, [first_rise, last_rise]) - 1
-    for load, rise in zip(loads, (first_rise, last_rise)):
-        if load < SAMPLE_LATENCY or rise - clock[load] > period / 4:
-            raise RecordError(f"the valid pulse at {rise * 1e6:.4f} us follows no sysclk edge closely")
-    cycles = int(loads[1] - loads[0])
-    print(f"strobes {cycles} sysclk cycles apart, period {period * 1e9:.3f} ns", flush=True)
-    if cycles != WINDOW_CYCLES:
-        print(f"note: a window should last {WINDOW_CYCLES} sysclk cycles", flush=True)
+    load = int(np.searchsorted(clock, last_rise)) - 1
+    if load - WINDOW_CYCLES - SAMPLE_LATENCY < 0:
+        raise RecordError(f"the record holds {load} sysclk edges before the valid pulse at "
+                          f"{last_rise * 1e6:.4f} us, and a window needs {WINDOW_CYCLES + SAMPLE_LATENCY}")
+    period = np.median(np.diff(clock[load - WINDOW_CYCLES - SAMPLE_LATENCY:load + 1]))
+    if last_rise - clock[load] > period / 4:
+        raise RecordError(f"the valid pulse at {last_rise * 1e6:.4f} us follows no sysclk edge closely")
+    print(f"window of {WINDOW_CYCLES} sysclk cycles, period {period * 1e9:.3f} ns", flush=True)
+
+    # Check that the counted window runs at the system clock rate
+    # The bench may clock the discarded window faster, never the counted one.
+    duration = clock[load - SAMPLE_LATENCY] - clock[load - WINDOW_CYCLES - SAMPLE_LATENCY]
+    expected = WINDOW_CYCLES / SYSTEM_CLOCK_HZ
+    if abs(duration / expected - 1.0) > WINDOW_TOLERANCE:
+        raise RecordError(f"the counted window lasts {duration * 1e6:.4f} us, "
+                          f"not {expected * 1e6:.4f} us of the 12.288 MHz system clock")
+
+    # Check a pulse before the last one, where the record holds one
+    if len(found) > 1:
+        earlier = int(np.searchsorted(clock, found[-2][0])) - 1
+        if load - earlier != WINDOW_CYCLES:
+            raise RecordError(f"the last two valid pulses are {load - earlier} sysclk cycles apart, "
+                              f"not {WINDOW_CYCLES}")
 
     # Count oscillator half-periods between the sampling edges
-    start, stop = clock[loads - SAMPLE_LATENCY]
+    start, stop = clock[[load - WINDOW_CYCLES - SAMPLE_LATENCY, load - SAMPLE_LATENCY]]
     try:
         half_periods = count_crossings(time, record["osc"], threshold, start, stop)
     except CountingError as error:

@@ -3,7 +3,9 @@
 
 import math
 import os
+import re
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,6 +19,15 @@ from thermo.frequency import FrequencyError, crossing_times  # noqa: E402
 from thermo.spice import Session, SpiceError  # noqa: E402
 
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+CONFIGURATION = ROOT / "signoff" / "thermo.toml"
+KIT_FILE = re.compile(r"/libs\.(tech|ref)/")
+
+# Levels above the listed cells, which the bench's own deck includes
+LEVELS_ABOVE = ("relax_osc", "thermo_top")
+CORE = "ptat_core"
+
+# Keys that make signoff simulate a cell's extracted netlist in place of its schematic
+LAYOUT_KEYS = ("layout", "extracted", "parasitics")
 
 TRIM_TEMPERATURE_C = 27.0
 TRIM_SUPPLY_V = 1.2
@@ -24,21 +35,24 @@ TEMPERATURES_C = {"cold": -20.0, "room": 27.0, "hot": 125.0}
 SUPPLIES_V = {"low": 1.08, "high": 1.32}
 ERROR_LIMIT_C = 2.5
 
-# Frequency from ten rising crossings after three
-SKIPPED_RISES = 3
-MEASURED_PERIODS = 10
+# Frequency over three periods from the first rise of clk_out
+# The operating point starts the oscillator with its capacitors discharged and its
+# latch set, about one period before the first rise. scripts/trim_measurement.py
+# checks these periods against a run ten times longer.
+FIRST_RISE = 1
+MEASURED_PERIODS = 3
 TIME_STEP = "0.1n"
 MAX_STEP = "0.2n"
 
-# The 13th rise comes 13.04 periods after the start, so a run stops 13.4
-# periods after it at the estimated frequency, less a margin for the estimate.
-RUN_PERIODS = 13.4
+# Rise k comes k + 0.04 periods after the start, so a run stops 0.4 periods
+# after the last rise at the estimated frequency, less a margin for the estimate.
+RUN_SLACK_PERIODS = 0.4
 ESTIMATE_MARGIN = 0.96
 
 # Lowest plausible frequency at 27 C and the middle code, for the first run
 FIRST_ESTIMATE_HZ = 10.0e6
 
-# A run too short for 13 rises is repeated once, sized from the rises it has.
+# A run too short for its rises is repeated once, sized from the rises it has.
 LEAST_RISES_TO_RESIZE = 2
 
 # Supply-ramp start at the slow corner
@@ -92,8 +106,7 @@ def figure(name, value):
 DECK = """Trim bench at one corner and sample
 .include "{header}"
 .include "{netlist}"
-{standard_cells}.include "{root}/cells/relax_osc.sp"
-.include "{root}/cells/thermo_top.sp"
+{standard_cells}{levels_above}
 
 * Every source ramps from 0 at t = 0 when ramp = 1, and is flat when ramp = 0.
 .param ramp=0 celsius=27 gateshift=0 bit7=1 bit6=0 bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
@@ -132,28 +145,181 @@ RT{bit} bit{bit} trim{bit} 1k
 """
 
 
+def level_file(level, root=ROOT):
+    return Path(root) / "cells" / f"{level}.sp"
+
+
 def write_deck(path, header, netlist, pdk_root):
-    """Write the bench deck around the signoff header and leaf cells."""
+    """Write the bench deck around the signoff header, the listed cells and the levels above."""
     header = Path(header)
     standard_cells = ""
     if "sg13g2_stdcell" not in header.read_text(errors="replace"):
         standard_cells = f'.include "{Path(pdk_root) / STANDARD_CELLS}"\n'
+    levels_above = "\n".join(f'.include "{level_file(level)}"' for level in LEVELS_ABOVE)
     sources = "".join(TRIM_SOURCE.format(bit=bit, ramp_s=RAMP_S) for bit in reversed(range(8)))
-    Path(path).write_text(DECK.format(header=header, netlist=netlist, root=ROOT,
-                                      standard_cells=standard_cells, ramp_s=RAMP_S,
-                                      trim_sources=sources))
+    Path(path).write_text(DECK.format(header=header, netlist=netlist,
+                                      standard_cells=standard_cells, levels_above=levels_above,
+                                      ramp_s=RAMP_S, trim_sources=sources))
 
 
-def rise_frequency(time, voltage, threshold):
-    """Return the frequency from ten rising crossings after three."""
+def spice_lines(path, parents=()):
+    """Return the lines of a SPICE file and of the project files that it includes.
+
+    Continuations are joined, and comments, blank lines and case are dropped. Files
+    of the kit are not read, since they define none of the project's cells.
+    """
+    path = Path(path).resolve()
+    if path in parents:
+        raise BenchError(f"{path} includes itself")
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"can't read {path}: {error}") from None
+    joined = []
+    for line in text.splitlines():
+        line = re.sub(r"\s(\$|;).*$", "", line).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    lines = []
+    for line in joined:
+        match = re.match(r"""(?i)^\.inc(?:lude)?\s+["']?([^"'\s]+)""", line)
+        if not match:
+            lines.append(" ".join(line.lower().split()))
+            continue
+        included = Path(os.path.expandvars(match[1]))
+        if not included.is_absolute():
+            included = path.parent / included
+        if not KIT_FILE.search(str(included)):
+            lines += spice_lines(included, (*parents, path))
+    return lines
+
+
+def subcircuits(lines):
+    """Return (name, ports, body) for every .subckt in the lines, in order."""
+    found, current = [], None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            if current is not None:
+                raise BenchError(f"subcircuit {current[0]} holds .subckt {words[1:2]}")
+            if len(words) < 2:
+                raise BenchError("a .subckt line names no subcircuit")
+            ports = []
+            for word in words[2:]:
+                if word == "params:" or "=" in word:
+                    break
+                ports.append(word)
+            current = (words[1], tuple(ports), [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise BenchError(".ends without .subckt")
+            found.append((current[0], current[1], tuple(current[2])))
+            current = None
+        elif current is not None:
+            current[2].append(line)
+    if current is not None:
+        raise BenchError(f"subcircuit {current[0]} has no .ends")
+    return found
+
+
+def called(line):
+    """Return the subcircuit that an instance line calls."""
+    words = [word for word in line.split() if word != "params:" and "=" not in word]
+    return words[-1]
+
+
+def read_configuration(path=CONFIGURATION):
+    try:
+        return tomllib.loads(Path(path).read_text(encoding="utf-8"))
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"can't read {path}: {error}") from None
+
+
+def netlist_kind(configuration, cell=CORE):
+    """Return 'schematic' or 'extracted' for a cell, as the configuration gives it, and its file."""
+    library = configuration.get("library", {})
+    settings = {key: library.get(key, "") for key in ("schematic", *LAYOUT_KEYS)}
+    for entry in configuration.get("cell", []):
+        if entry.get("name") == cell:
+            settings |= {key: entry[key] for key in settings if key in entry}
+    settings = {key: value.format(cell=cell) if isinstance(value, str) else value
+                for key, value in settings.items()}
+    if cell not in library.get("cells", []) and \
+            not any(entry.get("name") == cell for entry in configuration.get("cell", [])):
+        raise BenchError(f"the configuration does not list {cell}")
+    for key in LAYOUT_KEYS:
+        if settings[key]:
+            return "extracted", str(settings[key])
+    if not settings["schematic"]:
+        raise BenchError(f"the configuration gives {cell} neither a schematic nor a layout")
+    return "schematic", settings["schematic"]
+
+
+def check_netlist(netlist, configuration, root=ROOT):
+    """Check that the deck defines the core once, as the configuration gives it.
+
+    Return the kind of netlist ('schematic' or 'extracted') and its source.
+    """
+    listed = set(configuration.get("library", {}).get("cells", []))
+    listed |= {entry.get("name") for entry in configuration.get("cell", [])}
+
+    # Refuse a level above that is listed or that defines a listed cell
+    above = []
+    for level in LEVELS_ABOVE:
+        if level in listed:
+            raise BenchError(f"{level} is a listed cell, so the bench would define it twice")
+        defined = subcircuits(spice_lines(level_file(level, root)))
+        if [name for name, _, _ in defined] != [level]:
+            raise BenchError(f"cells/{level}.sp defines {[name for name, _, _ in defined]}, "
+                             f"not {level} alone")
+        above.append(level)
+
+    # Find the core in the netlist, exactly once
+    given = subcircuits(spice_lines(netlist))
+    cores = [entry for entry in given if entry[0] == CORE]
+    if len(cores) != 1:
+        raise BenchError(f"the netlist {netlist} defines {CORE} {len(cores)} times, not once")
+    twice = sorted(name for name in {entry[0] for entry in given} & set(above))
+    if twice:
+        raise BenchError(f"the netlist {netlist} defines {', '.join(twice)}, "
+                         "which the bench includes too")
+
+    # Compare it with the schematic
+    kind, source = netlist_kind(configuration)
+    schematic_file = root / configuration.get("library", {}).get("schematic", "").format(cell=CORE)
+    drawn = subcircuits(spice_lines(schematic_file))
+    schematic = [entry for entry in drawn if entry[0] == CORE]
+    if len(schematic) != 1:
+        raise BenchError(f"{schematic_file} defines {CORE} {len(schematic)} times, not once")
+    same = cores[0][2] == schematic[0][2]
+    if kind == "schematic" and not same:
+        raise BenchError(f"the netlist's {CORE} differs from its schematic {schematic_file}")
+    if kind == "extracted":
+        children = {name for name, _, _ in drawn if name != CORE}
+        calls = {called(line) for line in cores[0][2] if line.startswith("x")}
+        if same or calls & children:
+            raise BenchError(f"the configuration gives {CORE} the layout {source}, and the "
+                             f"netlist holds its schematic")
+    if cores[0][1] != schematic[0][1]:
+        raise BenchError(f"the netlist's {CORE} has the ports {' '.join(cores[0][1])}, "
+                         f"not {' '.join(schematic[0][1])}")
+    return kind, source
+
+
+def rise_frequency(time, voltage, threshold, periods=MEASURED_PERIODS):
+    """Return the frequency over a number of periods from the first rising crossing counted."""
     rises = crossing_times(time, voltage, threshold, "rising")
-    needed = SKIPPED_RISES + MEASURED_PERIODS
+    needed = FIRST_RISE + periods
     if rises.size < needed:
         raise FrequencyError(f"found {rises.size} rising crossings of {threshold:.3f} V, "
                              f"and {needed} are needed")
-    first = rises[SKIPPED_RISES - 1]
+    first = rises[FIRST_RISE - 1]
     last = rises[needed - 1]
-    return MEASURED_PERIODS / (last - first)
+    return periods / (last - first)
 
 
 def window_frequency(time, voltage, threshold, start_s):
@@ -173,11 +339,11 @@ def started(ramp_frequency, reference_frequency):
         abs(ramp_frequency / reference_frequency - 1.0) <= START_TOLERANCE
 
 
-def run_length(estimate_hz):
-    """Return the transient length for a frequency estimate."""
+def run_length(estimate_hz, periods=MEASURED_PERIODS):
+    """Return the transient length that measures a number of periods at a frequency estimate."""
     if not estimate_hz > 0.0 or not math.isfinite(estimate_hz):
         raise BenchError(f"frequency estimate {estimate_hz!r} is not positive")
-    return RUN_PERIODS / (estimate_hz * ESTIMATE_MARGIN)
+    return (FIRST_RISE + periods + RUN_SLACK_PERIODS) / (estimate_hz * ESTIMATE_MARGIN)
 
 
 def expected_frequency(frequency_27c, temperature_c):
@@ -308,11 +474,12 @@ class Sensor:
             raise BenchError(f"the waveform {path} holds {data.shape[0]} rows")
         return data[:, 0], data[:, 1]
 
-    def frequency(self, label, condition, estimate_hz):
-        """Run to the 13th rise of clk_out, check the core and return the frequency."""
+    def frequency(self, label, condition, estimate_hz, periods=MEASURED_PERIODS):
+        """Run to the last rise of clk_out that a measurement needs, check the core and
+        return the frequency."""
         self._apply(condition)
         threshold = condition.supply_v / 2.0
-        stop_s = run_length(estimate_hz)
+        stop_s = run_length(estimate_hz, periods)
         for attempt in range(2):
             cpu_before = self.session.cpu_so_far()
             self._run(stop_s)
@@ -324,7 +491,7 @@ class Sensor:
             # Measure, or size a second run from the rises seen
             time, voltage = self._waveform()
             try:
-                frequency = rise_frequency(time, voltage, threshold)
+                frequency = rise_frequency(time, voltage, threshold, periods)
             except FrequencyError as error:
                 rises = crossing_times(time, voltage, threshold, "rising")
                 if attempt or rises.size < LEAST_RISES_TO_RESIZE:
@@ -332,7 +499,7 @@ class Sensor:
                 seen = (rises.size - 1) / (rises[-1] - rises[0])
                 progress(f"{label}: {rises.size} rises in {stop_s * 1e6:.3f} us, "
                          f"running again for {seen / 1e6:.3f} MHz")
-                stop_s = run_length(seen)
+                stop_s = run_length(seen, periods)
                 continue
             progress(f"{label}: {condition.temperature_c:g} C, {condition.supply_v:g} V, "
                      f"code {condition.code}, {frequency / 1e6:.6f} MHz, "
@@ -408,6 +575,12 @@ def run_sample(environment):
     folder = Path(environment["SIGNOFF_DIR"])
     corner = environment["SIGNOFF_CORNER"]
     deck = folder / "trim.sp"
+
+    # Check that the netlist gives the core that the configuration names
+    kind, source = check_netlist(environment["SIGNOFF_NETLIST"], read_configuration())
+    described = {"schematic": "schematic", "extracted": "extracted from the layout"}[kind]
+    progress(f"{CORE} is the {described} {source}, defined once in the netlist")
+
     write_deck(deck, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
                environment["PDK_ROOT"])
     progress(f"corner {corner}, seed {environment['seed']}, deck {deck}")

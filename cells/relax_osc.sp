@@ -16,11 +16,12 @@ XC2 ramp2 vss cap_cmim w=15.2u l=15.2u
 * steer iosc, 1 um wide so it still passes 4 uA onto a 0.4 V ramp at ss, -20 C and 1.08 V
 XS1 ramp1 steer1 iosc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XS2 ramp2 steer2 iosc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* charge-compensation dummies, drain and source on the ramp, gates driven opposite to the steering switches
+* charge-compensation dummies, drain and source on the ramp, gates on the discharge lines
 * A steering switch that closes takes its channel charge from the ramp, a step that grows with
-* the supply. Each dummy returns the same charge at that instant.
-XSD1 ramp1 steer1b ramp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSD2 ramp2 steer2b ramp2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the supply. Each dummy opens with its discharge switch, one gate delay before the steering
+* switch closes, and returns the same charge to the floating ramp.
+XSD1 ramp1 reset1 ramp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSD2 ramp2 reset2 ramp2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * discharge, minimum width for low leakage at 125 C
 XD1 ramp1 reset1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XD2 ramp2 reset2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -49,11 +50,6 @@ XN2A steer2 qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 XN2B steer2 reset2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XP2A n2p qb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XP2B steer2 reset2 n2p vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-* dummy drives, steer1b = not steer1, steer2b = not steer2
-XD1N steer1b steer1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XD1P steer1b steer1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XD2N steer2b steer2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XD2P steer2b steer2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * reset1 = not qb
 XI4N reset1 qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XI4P reset1 qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

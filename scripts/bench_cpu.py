@@ -22,6 +22,7 @@ def main(argv):
     seconds = defaultdict(float)
     runs = defaultdict(int)
     missing = defaultdict(int)
+    longest = (None, 0.0)
     logs = [log for name in LOGS for log in spec.rglob(name)]
     for log in sorted(logs):
         bench = log.relative_to(spec).parts[0]
@@ -29,8 +30,14 @@ def main(argv):
         found = FIGURE.findall(log.read_text(errors="replace"))
         if found:
             seconds[bench] += float(found[-1])
+            if longest[0] is None or float(found[-1]) > longest[1]:
+                longest = (log, float(found[-1]))
         else:
             missing[bench] += 1
+            print(f"bench_cpu.py: {log} holds no CPU time", file=sys.stderr)
+    if not logs:
+        print(f"bench_cpu.py: no run logs under {spec}", file=sys.stderr)
+        return 1
 
     # Print one row per bench
     print(f"{'bench':<12} {'runs':>5} {'CPU s':>9}  note")
@@ -38,6 +45,11 @@ def main(argv):
         note = f"{missing[bench]} runs printed no CPU time" if missing[bench] else ""
         print(f"{bench:<12} {runs[bench]:>5} {seconds[bench]:>9.1f}  {note}")
     print(f"{'total':<12} {sum(runs.values()):>5} {sum(seconds.values()):>9.1f}")
+
+    # Name the longest single run, which sets the least wall time
+    if longest[0] is not None:
+        run = longest[0].parent.relative_to(spec)
+        print(f"longest run: {longest[1]:.1f} CPU s in bench {run.parts[0]} ({run})")
 
     # Fail when a run left no CPU time
     if sum(missing.values()):

@@ -5,10 +5,11 @@ import argparse
 import importlib.util
 import os
 import sys
-import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+import kit_corner
+
+ROOT = kit_corner.ROOT
 sys.path.insert(0, str(ROOT))
 
 from thermo import trim  # noqa: E402
@@ -18,8 +19,6 @@ SPEC = importlib.util.spec_from_file_location("trim_bench", ROOT / "bench" / "tr
 trim_bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(trim_bench)
 
-CONFIGURATION = ROOT / "signoff" / "thermo.toml"
-LIMITS = ROOT / "signoff" / "thermo.limits.toml"
 DEFAULT_TABLE = ROOT / "thermo" / "conversion_table.csv"
 DEFAULT_FOLDER = ROOT / "build" / "conversion"
 COMMAND = "python3 scripts/sweep_conversion.py"
@@ -29,75 +28,9 @@ SEED = 0
 SUPPLY_V = 1.2
 TEMPERATURES_C = (-20.0, 0.0, 27.0, 50.0, 75.0, 100.0, 125.0)
 
-# Typical sections of the kit's model files, as signoff loads them at tt
-MODEL_SECTIONS = (("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"),
-                  ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"),
-                  ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt"))
-MODEL_FOLDER = "ihp-sg13g2/libs.tech/ngspice/models"
-OSDI_FOLDER = "ihp-sg13g2/libs.tech/ngspice/osdi"
-
-
-class SweepError(RuntimeError):
-    """Raised when the sweep can't be set up."""
-
 
 def progress(text):
     print(f"sweep_conversion: {text}", flush=True)
-
-
-def read_toml(path):
-    try:
-        return tomllib.loads(path.read_text(encoding="utf-8"))
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SweepError(f"can't read {path}: {error}") from None
-
-
-def typical_corner(limits):
-    for corner in limits.get("corner", []):
-        if corner.get("name") == CORNER:
-            return corner
-    raise SweepError(f"{LIMITS} has no corner {CORNER}")
-
-
-def write_header(path, pdk_root, configuration, corner):
-    """Write the models, options and parameters that signoff gives a tt run."""
-    spice = configuration.get("spice", {})
-    lines = [f"* {CORNER}"]
-    lines += [f".lib {pdk_root / MODEL_FOLDER / name} {section}"
-              for name, section in MODEL_SECTIONS]
-    lines += [f".include {pdk_root / MODEL_FOLDER / 'sg13g2_bondpad.lib'}",
-              f".option seed=1 {spice.get('options', '')}".rstrip(),
-              f".temp {corner['temp']}",
-              f".param vdd={corner['vdd']}"]
-    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
-    lines += [f'.include "{os.path.expandvars(include)}"' for include in spice.get("include", [])]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def write_netlist(path, configuration):
-    """Write the leaf cells that signoff lists, as it does for a bench."""
-    library = configuration.get("library", {})
-    cells = library.get("cells")
-    pattern = library.get("schematic")
-    if not cells or not pattern:
-        raise SweepError(f"{CONFIGURATION} lists no cells or schematic path")
-    texts = ["* The cells of the conversion sweep"]
-    for cell in cells:
-        schematic = ROOT / pattern.format(cell=cell)
-        if not schematic.is_file():
-            raise SweepError(f"cell {cell} has no schematic {schematic}")
-        texts.append(schematic.read_text())
-    path.write_text("\n".join(texts))
-
-
-def write_start_up(folder, pdk_root):
-    """Write ngspice's start-up file with one thread and the kit's osdi models."""
-    models = sorted((pdk_root / OSDI_FOLDER).glob("*.osdi"))
-    if not models:
-        raise SweepError(f"no osdi model in {pdk_root / OSDI_FOLDER}")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {model}" for model in models]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def write_table(path, code, n_verify, rows):
@@ -123,24 +56,15 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     # Write the header, cells and start-up file
-    try:
-        pdk_root = Path(os.environ["PDK_ROOT"])
-    except KeyError:
-        print("sweep_conversion: FAIL PDK_ROOT is not set", file=sys.stderr)
-        return 1
     folder = arguments.folder.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
     try:
-        configuration = read_toml(CONFIGURATION)
-        corner = typical_corner(read_toml(LIMITS))
-        write_header(folder / "header.spice", pdk_root, configuration, corner)
-        write_netlist(folder / "cells.spice", configuration)
-        write_start_up(folder, pdk_root)
-    except SweepError as error:
+        header, netlist = kit_corner.prepare(folder, kit_corner.corner(CORNER))
+        pdk_root = kit_corner.pdk_root()
+    except kit_corner.CornerError as error:
         print(f"sweep_conversion: FAIL {error}", file=sys.stderr)
         return 1
     deck = folder / "sweep.sp"
-    trim_bench.write_deck(deck, folder / "header.spice", folder / "cells.spice", pdk_root)
+    trim_bench.write_deck(deck, header, netlist, pdk_root)
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
     progress(f"deck {deck}, log {folder / 'sweep.log'}")
 

@@ -2,6 +2,7 @@
 
 import importlib.util
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -225,11 +226,42 @@ def test_count_between_the_rails_fails(tmp_path, capsys):
     assert found == {}
 
 
-@pytest.mark.parametrize("strobes", [[], [300], [300, 556]], ids=["none", "one", "one complete"])
-def test_fewer_than_two_windows_fail(tmp_path, capsys, strobes):
+def test_one_counted_window(tmp_path, capsys):
+    # Count the window before the only pulse, as after the discarded first window
+    osc = random_osc(seed=5)
+    truth = expected_half_periods(osc, 300, 556)
+    path = write_record(tmp_path / "record.txt", osc, [556], [truth])
+
+    status, found = run_post(capsys, path, "--vdd", VDD)
+    assert status == 0
+    assert found == {"count": str(truth), "count_error": "0"}
+
+
+@pytest.mark.parametrize("strobes", [[], [556]], ids=["none", "cut by the end"])
+def test_no_complete_pulse_fails(tmp_path, capsys, strobes):
     osc = regular_osc(12.0e6)
     path = write_record(tmp_path / "record.txt", osc, strobes, [500] * len(strobes),
-                        cut_last=len(strobes) == 2)
+                        cut_last=bool(strobes))
+
+    status, found = run_post(capsys, path, "--vdd", VDD)
+    assert status != 0
+    assert found == {}
+
+
+def test_pulse_before_a_whole_window_fails(tmp_path, capsys):
+    # Place the only pulse 200 sysclk edges into the record, short of 256 plus latency
+    osc = regular_osc(12.0e6)
+    path = write_record(tmp_path / "record.txt", osc, [200], [500])
+
+    status, found = run_post(capsys, path, "--vdd", VDD)
+    assert status != 0
+    assert found == {}
+
+
+@pytest.mark.parametrize("strobes", [[300, 555], [300, 557]], ids=["short", "long"])
+def test_pulses_not_a_window_apart_fail(tmp_path, capsys, strobes):
+    osc = regular_osc(12.0e6)
+    path = write_record(tmp_path / "record.txt", osc, strobes, [1, 500])
 
     status, found = run_post(capsys, path, "--vdd", VDD)
     assert status != 0
@@ -266,4 +298,16 @@ def test_missing_supply_fails(tmp_path, capsys, monkeypatch):
 
     status, found = run_post(capsys, path, "--vdd", -1.2)
     assert status != 0
+    assert found == {}
+
+
+@pytest.mark.parametrize("scale", [0.25, 1.01])
+def test_counted_window_off_the_system_clock_fails(tmp_path, capsys, monkeypatch, scale):
+    monkeypatch.setattr(sys.modules[__name__], "SYS_PERIOD", scale / 12.288e6)
+    osc = regular_osc(12.003e6)
+    truth = expected_half_periods(osc, 300, 556)
+    path = write_record(tmp_path / "record.txt", osc, [300, 556], [truth - 7, truth])
+
+    status, found = run_post(capsys, path, "--vdd", VDD)
+    assert status == 1
     assert found == {}

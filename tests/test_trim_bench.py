@@ -28,19 +28,24 @@ def square_wave(rises, duty=0.5, step=0.05e-9):
 
 
 def settling_rises(first, settled, count=16):
-    """Return rises whose first two periods are 100 ns and the rest settled."""
-    rises = [first, first + 100e-9, first + 200e-9]
+    """Return rises whose first three periods are settled and the rest 100 ns."""
+    rises = [first]
     while len(rises) < count:
-        rises.append(rises[-1] + settled)
+        rises.append(rises[-1] + (settled if len(rises) < 4 else 100e-9))
     return np.array(rises)
 
 
-def test_rise_frequency_skips_three_rises():
-    # Measure 80 ns periods after a slow start
+def test_rise_frequency_takes_three_periods_from_the_first_rise():
+    # Measure 80 ns periods, and leave out the slower ones after them
     time, voltage = square_wave(settling_rises(40e-9, 80e-9))
     frequency = trim_bench.rise_frequency(time, voltage, VDD / 2)
     print(f"frequency {frequency / 1e6:.6f} MHz")
+    assert trim_bench.FIRST_RISE == 1 and trim_bench.MEASURED_PERIODS == 3
     assert frequency == pytest.approx(12.5e6, rel=1e-4)
+
+    # Take more periods when asked
+    longer = trim_bench.rise_frequency(time, voltage, VDD / 2, periods=13)
+    assert longer == pytest.approx(13 / (3 * 80e-9 + 10 * 100e-9), rel=1e-4)
 
 
 def test_rise_frequency_ignores_the_duty_cycle():
@@ -50,10 +55,13 @@ def test_rise_frequency_ignores_the_duty_cycle():
             12.5e6, rel=1e-4)
 
 
-def test_rise_frequency_needs_thirteen_rises():
-    time, voltage = square_wave(settling_rises(40e-9, 80e-9, count=12))
-    with pytest.raises(FrequencyError, match="13 are needed"):
+def test_rise_frequency_needs_its_rises():
+    time, voltage = square_wave(settling_rises(40e-9, 80e-9, count=3))
+    with pytest.raises(FrequencyError, match="4 are needed"):
         trim_bench.rise_frequency(time, voltage, VDD / 2)
+    with pytest.raises(FrequencyError, match="14 are needed"):
+        trim_bench.rise_frequency(*square_wave(settling_rises(40e-9, 80e-9, count=12)),
+                                  VDD / 2, periods=13)
 
     # Count none on a flat line
     with pytest.raises(FrequencyError, match="found 0"):
@@ -91,8 +99,9 @@ def test_started_needs_a_reference():
 
 
 def test_run_length():
-    # Reach 13.4 periods of a 4 % slower clock
-    assert trim_bench.run_length(12.5e6) == pytest.approx(13.4 / (12.5e6 * 0.96))
+    # Reach 4.4 periods of a 4 % slower clock, or 11.4 for ten measured periods
+    assert trim_bench.run_length(12.5e6) == pytest.approx(4.4 / (12.5e6 * 0.96))
+    assert trim_bench.run_length(12.5e6, periods=10) == pytest.approx(11.4 / (12.5e6 * 0.96))
     assert trim_bench.run_length(25e6) == pytest.approx(trim_bench.run_length(12.5e6) / 2)
     for estimate in (0.0, -1e6, float("nan"), float("inf")):
         with pytest.raises(trim_bench.BenchError, match="estimate"):
@@ -153,7 +162,13 @@ def test_deck_includes_the_standard_cells_once(tmp_path):
     assert text.count("sg13g2_stdcell.spice") == 1
     assert f'.include "{header}"' in text and f'.include "{netlist}"' in text
     assert text.count("PWL(0") == 9
-    assert "thermo_top.sp" in text and text.rstrip().endswith(".end")
+    assert text.rstrip().endswith(".end")
+
+    # Include the levels above the listed cells, and no listed cell's schematic
+    includes = [line for line in text.splitlines() if line.startswith(".include")]
+    assert includes[-2:] == [f'.include "{ROOT / "cells" / "relax_osc.sp"}"',
+                             f'.include "{ROOT / "cells" / "thermo_top.sp"}"']
+    assert "ptat_core.sp" not in text
 
     # Leave it to a header that has it
     header.write_text('* tt\n.include "/pdk/sg13g2_stdcell.spice"\n')
@@ -218,7 +233,8 @@ def test_trim_part_reads_middle_then_verify():
     # Size the verify run from the middle read
     assert sensor.calls[0][2] == trim_bench.FIRST_ESTIMATE_HZ
     assert sensor.calls[1][2] == pytest.approx(verify, rel=1e-12)
-    assert middle == 12.5e6 and result.code == 101
+    assert middle == 12.5e6 and result.n_mid in (16666, 16667)
+    assert result.code == trim_bench.trim.trim_code(result.n_mid).code
     assert abs(result.n_verify - 16000) <= 16000 / 663 + 1
 
 
@@ -248,3 +264,144 @@ def test_ramp_start_with_another_error_fails(tmp_path):
     sensor = trim_bench.Sensor(FailingSession("ngspice reported 'no such command'"), tmp_path)
     with pytest.raises(trim_bench.SpiceError, match="no such command"):
         sensor.ramp_start()
+
+
+CORE_SCHEMATIC = """* core
+.include ptat_child.sp
+
+* the core's own devices
+.subckt ptat_core vdd vss a
+XCHILD a vss ptat_child
+CWA a vss
++ 10f
+.ends ptat_core
+"""
+
+LEVELS = {
+    "ptat_child": ".subckt ptat_child a vss\nR1 a vss 1k\n.ends ptat_child\n",
+    "relax_osc": "* oscillator\n.subckt relax_osc a b\nR1 a b 1k\n.ends relax_osc\n",
+    "thermo_top": ".subckt thermo_top vdd vss\nXCORE vdd vss a ptat_core\n.ends thermo_top\n",
+}
+
+# The core as signoff writes its schematic, with comments left out
+SCHEMATIC_NETLIST = """* The cells of bench trim
+.subckt ptat_child a vss
+R1 a vss 1k
+.ends ptat_child
+.subckt ptat_core vdd vss a
+XCHILD a vss ptat_child
+CWA a vss 10f
+.ends ptat_core
+.subckt osc_latch s r q qb vdd vss
+R1 s r 1k
+.ends osc_latch
+"""
+
+# A flat core as an extraction gives it
+EXTRACTED_NETLIST = """* The cells of bench trim
+.subckt ptat_core vdd vss a
+XR1 a vss vss rppd w=2e-6 l=7.8e-6
+C0 a vss 12.3f
+.ends
+"""
+
+
+def project(tmp_path, **cell):
+    """Write a small project tree and return its configuration."""
+    (tmp_path / "cells").mkdir(parents=True)
+    (tmp_path / "cells" / "ptat_core.sp").write_text(CORE_SCHEMATIC)
+    for name, text in LEVELS.items():
+        (tmp_path / "cells" / f"{name}.sp").write_text(text)
+    configuration = {"library": {"cells": ["ptat_core", "osc_latch"],
+                                 "schematic": "cells/{cell}.sp"}}
+    if cell:
+        configuration["cell"] = [{"name": "ptat_core", **cell}]
+    return configuration
+
+
+def netlist(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return path
+
+
+def test_schematic_netlist_passes(tmp_path, capsys):
+    configuration = project(tmp_path)
+    kind = trim_bench.check_netlist(netlist(tmp_path, SCHEMATIC_NETLIST), configuration, tmp_path)
+    print(kind)
+    assert kind == ("schematic", "cells/ptat_core.sp")
+
+
+def test_extracted_netlist_passes_with_a_layout_key(tmp_path):
+    configuration = project(tmp_path, layout="layout/ptat_core.gds")
+    kind = trim_bench.check_netlist(netlist(tmp_path, EXTRACTED_NETLIST), configuration, tmp_path)
+    assert kind == ("extracted", "layout/ptat_core.gds")
+
+    # Take the library's layout, unless the cell takes it away
+    configuration = project(tmp_path / "library")
+    configuration["library"]["layout"] = "build/gds/{cell}.gds"
+    assert trim_bench.netlist_kind(configuration) == ("extracted", "build/gds/ptat_core.gds")
+    configuration["cell"] = [{"name": "ptat_core", "layout": ""}]
+    assert trim_bench.netlist_kind(configuration) == ("schematic", "cells/ptat_core.sp")
+
+
+@pytest.mark.parametrize("text, layout, message", [
+    (SCHEMATIC_NETLIST + EXTRACTED_NETLIST, "", "2 times"),
+    (EXTRACTED_NETLIST + SCHEMATIC_NETLIST, "layout/ptat_core.gds", "2 times"),
+    (SCHEMATIC_NETLIST.replace("ptat_core", "ptat_kern"), "", "0 times"),
+    (SCHEMATIC_NETLIST, "layout/ptat_core.gds", "holds its schematic"),
+    (EXTRACTED_NETLIST, "", "differs from its schematic"),
+    (SCHEMATIC_NETLIST.replace("10f", "20f"), "", "differs from its schematic"),
+    (SCHEMATIC_NETLIST.replace("ptat_core vdd vss a", "ptat_core vss vdd a"), "", "ports"),
+    (SCHEMATIC_NETLIST + LEVELS["thermo_top"], "", "thermo_top"),
+    (SCHEMATIC_NETLIST.replace(".ends ptat_core", ""), "", "holds .subckt"),
+    (SCHEMATIC_NETLIST.replace(".ends osc_latch", ""), "", "has no .ends"),
+    ("", "", "0 times"),
+])
+def test_wrong_core_fails(tmp_path, text, layout, message):
+    configuration = project(tmp_path, **({"layout": layout} if layout else {}))
+    with pytest.raises(trim_bench.BenchError, match=message):
+        trim_bench.check_netlist(netlist(tmp_path, text), configuration, tmp_path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    configuration = project(tmp_path)
+    with pytest.raises(trim_bench.BenchError, match="can't read"):
+        trim_bench.check_netlist(tmp_path / "absent.spice", configuration, tmp_path)
+
+
+def test_listed_level_above_fails(tmp_path):
+    configuration = project(tmp_path)
+    configuration["library"]["cells"].append("relax_osc")
+    with pytest.raises(trim_bench.BenchError, match="relax_osc is a listed cell"):
+        trim_bench.check_netlist(netlist(tmp_path, SCHEMATIC_NETLIST), configuration, tmp_path)
+
+
+def test_level_above_that_defines_the_core_fails(tmp_path):
+    configuration = project(tmp_path)
+    (tmp_path / "cells" / "thermo_top.sp").write_text(
+        '.include "ptat_core.sp"\n' + LEVELS["thermo_top"])
+    with pytest.raises(trim_bench.BenchError, match="thermo_top.sp defines"):
+        trim_bench.check_netlist(netlist(tmp_path, SCHEMATIC_NETLIST), configuration, tmp_path)
+
+
+def test_unlisted_core_fails(tmp_path):
+    configuration = project(tmp_path)
+    configuration["library"]["cells"] = ["osc_latch"]
+    with pytest.raises(trim_bench.BenchError, match="does not list ptat_core"):
+        trim_bench.check_netlist(netlist(tmp_path, SCHEMATIC_NETLIST), configuration, tmp_path)
+
+
+def test_garbled_configuration_fails(tmp_path):
+    path = tmp_path / "thermo.toml"
+    path.write_text("[library\ncells = [")
+    with pytest.raises(trim_bench.BenchError, match="can't read"):
+        trim_bench.read_configuration(path)
+    with pytest.raises(trim_bench.BenchError, match="can't read"):
+        trim_bench.read_configuration(tmp_path / "absent.toml")
+
+
+def test_project_levels_above_define_only_themselves():
+    for level in trim_bench.LEVELS_ABOVE:
+        defined = trim_bench.subcircuits(trim_bench.spice_lines(trim_bench.level_file(level)))
+        assert [name for name, _, _ in defined] == [level]

@@ -65,3 +65,27 @@ In the CI run of commit 16f0ef9, the loop bench with the op-amp's inputs swapped
 ## Trim bench transient stalled in Q1 at the fast corner
 
 This failure is not fixed yet. In the CI runs of commits 16f0ef9 and e3c3a2e, fast sample 12 stopped with "Timestep too small" in Q1 of the array at 27 °C and 1.08 V, 0.84 µs into the run, at code 0. It is the same bipolar stall as the one met at start-up, now in a mismatch sample with the lowest ladder code. The sample gives no value, and the error-after-trim row stays pending with it. The fix to try is a ladder or array change that keeps Q1's current away from the stall, not a looser time step.
+
+## Oscillator-leg ratio drifted with the mirror's mismatch
+
+The offset bench (`signoff sim signoff/thermo.toml offset --samples 20`) holds the oscillator leg at the ramp's mean voltage and reads it at -20, 27 and 125 °C. With the 2/4 µm mirror units it gave a sigma of 1.05 °C at 125 °C at tt, 0.72 °C of it from the ratio of the oscillator leg to the core current. The units ran near weak inversion, where a threshold mismatch moves the ratio as gm/Id, which falls by a quarter between -20 and 125 °C, so the one-point trim can't remove it. The core pair and the oscillator leg are now built from 8/16 µm units (128 µm² each, W/L = 0.5), and the leg's share fell to about 0.16 °C. The op-amp's input pair was doubled to 800 µm² a side at the same time.
+
+## Long mirror units ran out of headroom at 1.08 V
+
+A first cut with 2/16 µm units (W/L = 0.125) matched well over temperature, but its saturation voltage of about 0.3 V left the core pair at the edge of triode at 1.08 V, where only 0.31 V remains at -20 °C. The leg current then moved by 0.87 °C between the supply ends at 27 °C in the offset bench. W/L = 0.5 units keep the saturation voltage near 0.15 V.
+
+## Oscillator leg saw another drain voltage than the core pair
+
+Without a cascode, the oscillator leg's drain sits at the ramp while the core pair's drains sit at VBE, and the ratio moved by 0.55 °C between the supply ends in the offset bench. A wide cascode whose gate is one NMOS gate-source voltage below node a now holds the leg's drain 60 to 100 mV above node a at every corner, temperature and supply, and the spread at 27 °C fell to 0.12 °C.
+
+## Operating points failed in a few mismatch samples
+
+In the offset bench, 5 of 60 samples lost their operating point after gmin and source stepping, at a temperature other than the corner's. The start values held node a and b at 0.68 V at every temperature. They now follow the temperature (0.688 V - 1.25 mV/K × (T - 27 °C)), and the decks also give start values for e24, ibias and rdy. All 60 samples then converged.
+
+## Steering switch's channel charge moved the frequency with the supply
+
+After the mirror rework, the supply bench gave a shift of 0.84 °C at tt and 1.01 °C at the fast corner. The charging current was flat over the supply in DC, and the ramp's capacitance was the same at both ends. A steering switch that closes takes its channel charge from the ramp, and that charge grows with the gate drive, so the ramp started from a step that grew with the supply. Ordering the switches so that the discharge switch opens before the steering switch closes (now done by two NOR gates) changed nothing on its own. Dummies, a 1/0.13 µm NMOS on each ramp with its drain and source shorted and its gate driven opposite to the steering switch, return the same charge. The shift is now 0.04, 0.21 and 0.01 °C at tt, slow and fast. The frequency fell by 1.6 % with the lost step, so the timing capacitors went from 15.5 to 15.2 µm a side, which gives 11.998 MHz at tt.
+
+## Loop margin fell with the larger mirror
+
+The larger mirror put about 20 pF on the gate line, whose pole moved down near 250 kHz. The double-injection loop bench then gave 34°, 40° and 29° at tt, slow and fast. The Miller capacitor grew from 55 to 78 µm a side (about 9 pF) and the zero resistor from 450 to 750 µm of rppd (about 195 kΩ), which puts the zero on the gate line's pole. The worst code now gives 69.0°, 73.7° and 63.8°.
