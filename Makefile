@@ -6,7 +6,7 @@ NGSPICE_LIB := $(abspath $(dir $(shell command -v ngspice))/../lib/ngspice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard $(ROOT)/signoff/*.toml))
 
-.PHONY: rtl logic test sim check conversion
+.PHONY: rtl logic test sim check conversion layout extracted rules
 
 # Compile the counter for ngspice's d_cosim
 # ivlng loads libvvp.so and ivlng.vpi from the ngspice library folder, and
@@ -24,6 +24,19 @@ $(BUILD)/rtl/thermo_counter.vvp: $(ROOT)/rtl/thermo_counter.sv
 	  { echo "libvvp.so in $(NGSPICE_LIB) is not from Icarus $$version" >&2; rm -f $@.partial; exit 1; }
 	mv $@.partial $@
 
+# Draw the PTAT core
+layout:
+	cd $(ROOT) && KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout python3 layout/ptat_core.py build/layout/ptat_core.gds
+
+# Extract the drawn core and write the netlist that the benches simulate
+extracted: layout
+	cd $(ROOT) && signoff extract layout/extract.toml ptat_core
+	cd $(ROOT) && python3 layout/netlist.py build/extracted/ptat_core.spice build/layout/ptat_core_extracted.spice
+
+# Measure the latch-up and wide-metal spacing rules on the drawn core
+rules: layout
+	cd $(ROOT) && python3 layout/check_rules.py build/layout/ptat_core.gds
+
 # Run the counter testbench and reset test
 logic:
 	python3 $(ROOT)/bench/logic/run.py
@@ -32,17 +45,43 @@ logic:
 test:
 	cd $(ROOT) && python3 -m pytest -q tests
 
-# Simulate the whole sensor at typical and read its count
-sim: rtl
-	cd $(ROOT) && signoff sim signoff/thermo.toml top --corner tt
-	cd $(ROOT) && python3 scripts/read_count.py build/signoff/thermo.sim.top/spec/top/tt/post.log
+# Simulate the whole sensor at typical and 27 C, and read its temperature
+sim:
+	cd $(ROOT) && python3 scripts/read_temperature.py --out build/sim
 
 # Build everything, test, and run the sign-off on every configuration
-check: rtl test logic
-	cd $(ROOT) && status=0; \
+# The configurations run side by side, each line marked with its name. A run
+# that leaves no exit status counts as failed.
+check: rtl test logic rules extracted
+	cd $(ROOT) && mkdir -p build/check && \
 	  for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    signoff run signoff/$$name.toml || status=1; \
+	    rm -f build/check/$$name.status; \
+	    { signoff run signoff/$$name.toml; echo $$? > build/check/$$name.status; } 2>&1 | \
+	      sed -u "s|^|$$name: |" & \
+	  done; \
+	  wait; \
+	  status=0; \
+	  for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    result=$$(cat build/check/$$name.status 2>/dev/null || echo none); \
+	    echo "signoff run signoff/$$name.toml: exit status $$result"; \
+	    test "$$result" = 0 || status=1; \
 	    python3 scripts/bench_cpu.py build/signoff/$$name || status=1; \
 	  done; \
 	  exit $$status
+
+.PHONY: crossings resistors trim-measurement
+
+# Run the loop, startup and supply benches at the crossings of process and
+# temperature, outside CI
+crossings:
+	cd $(ROOT) && python3 scripts/crossings.py --out build/crossings -j 2
+
+# Print the kit's rppd and rsil against temperature
+resistors:
+	cd $(ROOT) && python3 scripts/run_deck.py bench/resistors.sp --corner tt --out build/resistors
+
+# Compare the trim bench's frequency measurement with a run ten times longer
+trim-measurement:
+	cd $(ROOT) && python3 scripts/trim_measurement.py --corner tt --seed 1 --out build/trim_measurement

@@ -58,37 +58,45 @@ reset
 option temp=27
 op
 set iosc_trim = "$&i(viosc)"
-set ve24_trim = "$&v(xcore.e24)"
 
 * leg error at -20, 27 and 125 C and both supply ends, as temperature on a PTAT scale
 * The fixed conversion removes the nominal part, so the spread over samples is what counts.
+* Each end is reached by a sweep of temperature from 27 C, whose steps start from the
+* point before. Single operating points at -20 C failed in a few samples of the drawn core.
 foreach supply 1.08 1.32
-  foreach celsius -20 27 125
-    alterparam vdd=$supply
-    alterparam celsius=$celsius
-    reset
-    option temp=$celsius
-    op
-    if abs(v(kelvin) - 273.15 - $celsius) > 0.01 or abs(v(vdd) - $supply) > 0.01
-      echo Error: the operating point is not at $celsius C and $supply V
-      quit 1
+  alterparam vdd=$supply
+  reset
+  foreach celsius -20 125
+    let step = ($celsius - 27)/10
+    dc temp 27 $celsius $&step
+    let last = length(v(kelvin)) - 1
+    foreach end 0 1
+      let index = $end*last
+      let kelvin_now = v(kelvin)[index]
+      let celsius_now = kelvin_now - 273.15
+      if abs(v(vdd)[index] - $supply) > 0.01
+        echo Error: the sweep is not at $supply V
+        quit 1
+      end
+      if abs(v(xcore.a)[index] - v(xcore.b)[index]) > 1m
+        echo Error: the loop is open at $&celsius_now C and $supply V
+        quit 1
+      end
+      let kelvin_ratio = kelvin_now/300.15
+      let leg_error = kelvin_now*(i(viosc)[index]/$iosc_trim/kelvin_ratio - 1)
+      let offset_at = 1000*(v(xcore.a)[index]-v(xcore.b)[index])
+      let drain_mv = 1000*(v(xcore.xmirror.drain)[index]-v(xcore.a)[index])
+      echo Point $&celsius_now C $supply V: leg error $&leg_error C, offset $&offset_at mV, drain $&drain_mv mV
+      if $end = 0
+        set leg_27_{$supply} = "$&leg_error"
+      else
+        set tag = $celsius
+        if $celsius < 0
+          set tag = m20
+        end
+        set leg_{$tag}_{$supply} = "$&leg_error"
+      end
     end
-    if abs(v(xcore.a) - v(xcore.b)) > 1m
-      echo Error: the loop is open at $celsius C and $supply V
-      quit 1
-    end
-    let kelvin_ratio = (273.15 + $celsius)/300.15
-    let leg = 273.15 + $celsius
-    let leg_error = (273.15 + $celsius)*(i(viosc)/$iosc_trim/kelvin_ratio - 1)
-    let core_error = (273.15 + $celsius)*(v(xcore.e24)/$ve24_trim/kelvin_ratio - 1)
-    let offset_at = 1000*(v(xcore.a)-v(xcore.b))
-    let drain_mv = 1000*(v(xcore.xmirror.drain)-v(xcore.a))
-    echo Point $celsius C $supply V: leg $&i(viosc) A, leg error $&leg_error C, core error $&core_error C, offset $&offset_at mV, drain $&drain_mv mV
-    set tag = $celsius
-    if $celsius < 0
-      set tag = m20
-    end
-    set leg_{$tag}_{$supply} = "$&leg_error"
   end
 end
 

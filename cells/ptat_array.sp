@@ -34,8 +34,4 @@ XU22 b b e24 vss npn13G2 Nx=1 selft=0
 XU23 b b e24 vss npn13G2 Nx=1 selft=0
 XU24 b b e24 vss npn13G2 Nx=1 selft=0
 
-* estimated wire loads, 7 x 7 array with 3 um pitch
-CWA a vss 8f
-CWB b vss 25f
-CWE e24 vss 25f
 .ends ptat_array

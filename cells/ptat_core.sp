@@ -20,8 +20,4 @@ XAMP b a amp_out nbias vdd vss ptat_opamp
 XMIRROR pgate a b iosc ibias nbias vdd vss ptat_mirror
 XSTART pgate nbias vdd vss rdy ptat_startup
 
-* estimated wire loads between the blocks
-CWA a vss 10f
-CWB b vss 10f
-CWN nbias vss 5f
 .ends ptat_core

@@ -29,8 +29,4 @@ XMI ibias pgate vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=5.44p ad=5.44p ps=34.7u 
 * op-amp bias leg, one unit
 XMN nbias pgate vdd vdd sg13_lv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* estimated wire loads
-CWG pgate vss 40f
-CWD drain vss 5f
-CWF follow vss 5f
 .ends ptat_mirror

@@ -59,17 +59,4 @@ XRZ x xz vss rppd w=1e-6 l=750e-6
 * 78 x 78 um, about 9 pF
 XCC xz out cap_cmim w=78e-6 l=78e-6
 
-* estimated wire loads
-CWX x vss 10f
-CWO1 o1 vss 8f
-CWN1 n1 vss 3f
-CWN2 n2 vss 3f
-CWNC vnc vss 5f
-CWF1 f1 vss 8f
-CWF2 f2 vss 8f
-CWT tail vss 8f
-CWO out vss 15f
-CWB nbias vss 5f
-CWP vpc vss 5f
-CWPB pbias vss 5f
 .ends ptat_opamp

@@ -23,10 +23,4 @@ XMK pgate kick vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.
 XMRP rdy kick vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMRN rdy kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.6u pd=1.6u
 
-* estimated wire loads
-CWS sense vss 3f
-CWK kick vss 3f
-CWM1 mw1 vss 1f
-CWM2 mw2 vss 1f
-CWR rdy vss 5f
 .ends ptat_startup
