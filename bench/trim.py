@@ -133,9 +133,11 @@ BKELVIN kelvin 0 V=temper+273.15
 * They follow the supply and the temperature as the typical operating point does. A fixed
 * guess at 27 C and 1.2 V let the operating point fail in some mismatch samples at the
 * slow corner at 1.08 V.
-.nodeset v(xtop.pgate)={{(vdd-0.49+gateshift)*(1-ramp)}}
+.nodeset v(xtop.pgate)={{(vdd-0.52+gateshift)*(1-ramp)}}
 + v(xtop.xcore.a)={{(0.688-0.00125*(celsius-27))*(1-ramp)}}
 + v(xtop.xcore.b)={{(0.688-0.00125*(celsius-27))*(1-ramp)}}
++ v(xtop.xcore.e24)={{0.0837*(celsius+273.15)/300.15*(1-ramp)}}
++ v(xtop.ibias)={{0.45*(1-ramp)}} v(xtop.rdy)={{vdd*(1-ramp)}}
 .ic v(xtop.xosc.q)={{vdd*(1-ramp)}} v(xtop.xosc.qb)=0 v(xtop.xosc.ramp1)=0 v(xtop.xosc.ramp2)=0
 .end
 """
@@ -578,8 +580,9 @@ def run_sample(environment):
 
     # Check that the netlist gives the core that the configuration names
     kind, source = check_netlist(environment["SIGNOFF_NETLIST"], read_configuration())
-    described = {"schematic": "schematic", "extracted": "extracted from the layout"}[kind]
-    progress(f"{CORE} is the {described} {source}, defined once in the netlist")
+    described = {"schematic": "the schematic", "extracted": "extracted from the layout"}[kind]
+    progress(f"{CORE} is {described} {source}, defined once in the netlist")
+    figure("netlist_extracted", int(kind == "extracted"))
 
     write_deck(deck, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
                environment["PDK_ROOT"])

@@ -133,16 +133,24 @@ def absolute_includes(text, folder):
 
 
 def write_netlist(path, configuration, root, standard_cells=False):
-    """Write the schematics of the listed cells, as signoff gives a bench.
+    """Write the listed cells, as signoff gives a bench.
 
-    A cell that the configuration gives a layout is refused, since its
-    extracted netlist comes from signoff alone.
+    A cell with an extracted netlist of the project's own is taken from it, as signoff
+    takes it. A cell with a layout and no such netlist is refused, since its extraction
+    comes from signoff alone.
     """
-    texts = [f"* The cells of {CONFIGURATION.name}, from their schematics"]
+    texts = [f"* The cells of {CONFIGURATION.name}"]
     for cell in listed_cells(configuration):
+        extracted = cell_setting(configuration, cell, "extracted")
+        if extracted:
+            netlist = ROOT / extracted
+            if not netlist.is_file():
+                raise CornerError(f"cell {cell} has no extracted netlist {netlist}; run make extracted")
+            texts.append(netlist.read_text())
+            continue
         if any(cell_setting(configuration, cell, key) for key in LAYOUT_KEYS):
-            raise CornerError(f"{cell} has a layout in {CONFIGURATION.name}, and this script "
-                              "simulates schematics only")
+            raise CornerError(f"{cell} has a layout in {CONFIGURATION.name} and no extracted "
+                              "netlist of the project's own")
         schematic = ROOT / cell_setting(configuration, cell, "schematic")
         if not schematic.is_file():
             raise CornerError(f"cell {cell} has no schematic {schematic}")
