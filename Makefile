@@ -71,7 +71,7 @@ check: rtl test logic rules extracted
 	  done; \
 	  exit $$status
 
-.PHONY: crossings resistors trim-measurement
+.PHONY: crossings resistors trim-measurement comparator-mismatch
 
 # Run the loop, startup and supply benches at the crossings of process and
 # temperature, outside CI
@@ -85,3 +85,10 @@ resistors:
 # Compare the trim bench's frequency measurement with a run ten times longer
 trim-measurement:
 	cd $(ROOT) && python3 scripts/trim_measurement.py --corner tt --seed 1 --out build/trim_measurement
+
+# Run the comparator bench with 20 mismatch samples at each corner
+comparator-mismatch:
+	cd $(ROOT) && for corner in tt slow fast; do \
+	  signoff sim bench/comparator_mismatch.toml comparator --corner $$corner -j 4 \
+	    --out build/comparator_mismatch/$$corner || exit 1; \
+	done

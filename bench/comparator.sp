@@ -38,6 +38,10 @@ CWL clk_out 0 20f
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
+
+* start values at the run's temperature
+alterparam celsius=$temp
+reset
 save v(xtop.xosc.ramp1) v(xtop.xosc.ramp2) v(vref) v(xtop.xosc.q)
 save v(kelvin) v(xtop.xcore.e24) v(xtop.xcore.a) v(xtop.xcore.b) v(xtop.pgate) v(vdd)
 
@@ -63,6 +67,7 @@ foreach celsius -20 27 125
     end
     * Set the temperature after reset, which restores the corner's own.
     alterparam vdd=$supply
+    alterparam celsius=$celsius
     reset
     option temp=$celsius
     echo Running $celsius C at $supply V

@@ -84,13 +84,19 @@ IINJECT 0 pgate dc 0 ac 0
 * absolute temperature as a node voltage, since a behavioural source follows temper
 BKELVIN kelvin 0 V=temper+273.15
 
-* start values for the loop
-.nodeset v(pgate)={vdd-0.52} v(amp_out)={vdd-0.52} v(xcore.a)=0.7 v(xcore.b)=0.7 v(xcore.e24)=0.085
+* start values for the loop, following the temperature
+.param celsius=27
+.nodeset v(pgate)={vdd-0.52} v(amp_out)={vdd-0.52} v(xcore.a)={0.688-0.00125*(celsius-27)}
++ v(xcore.b)={0.688-0.00125*(celsius-27)} v(xcore.e24)={0.0837*(celsius+273.15)/300.15}
 + v(ibias)=0.45 v(rdy)={vdd} v(iosc)=0.25
 
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
+
+* start values at the run's temperature
+alterparam celsius=$temp
+reset
 save v(pgate) v(amp_out) i(vinject) v(vdd) v(kelvin) v(xcore.a) v(xcore.b) v(xcore.e24) v(iosc)
 
 setplot const

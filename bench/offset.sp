@@ -38,6 +38,10 @@ BKELVIN kelvin 0 V=temper+273.15
 set num_threads=1
 optran 1 1 1 0 10u 0
 
+* start values at the run's temperature
+alterparam celsius=$temp
+reset
+
 * offset at the corner's own temperature
 op
 let delta_vbe = 1.018*1.380649e-23*v(kelvin)/1.602176634e-19*ln(24)

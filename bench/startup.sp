@@ -32,6 +32,10 @@ CWL clk_out 0 20f
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
+
+* start values at the run's temperature
+alterparam celsius=$temp
+reset
 save v(clk_out) v(kelvin) v(vdd) v(xtop.xcore.e24) v(xtop.xcore.a) v(xtop.xcore.b) v(xtop.pgate)
 
 * final frequency from the operating point, three periods after one

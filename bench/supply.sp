@@ -31,6 +31,10 @@ CWL clk_out 0 20f
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
+
+* start values at the run's temperature
+alterparam celsius=$temp
+reset
 save v(clk_out) v(kelvin) v(vdd) v(xtop.xcore.e24) v(xtop.xcore.a) v(xtop.xcore.b) v(xtop.pgate)
 
 * frequency at both supply ends, ten periods after three
@@ -100,13 +104,17 @@ let f_hotter_mhz = 3/(stop-start)/1e6
 
 let slope_mhz_per_c = (f_hotter_mhz - $f_nominal)/10
 let shift_c = abs($f_high - $f_low)/slope_mhz_per_c
+
+* each supply end against the trim supply, as temperature
+let low_end_c = ($f_low - $f_nominal)/slope_mhz_per_c
+let high_end_c = ($f_high - $f_nominal)/slope_mhz_per_c
 let f_low_mhz = $f_low
 let f_high_mhz = $f_high
 let f_nominal_mhz = $f_nominal
 let offset_low_mv = $offset_low
 let offset_high_mv = $offset_high
 print f_low_mhz f_high_mhz f_nominal_mhz f_hotter_mhz slope_mhz_per_c shift_c
-print offset_low_mv offset_high_mv
+print low_end_c high_end_c offset_low_mv offset_high_mv
 .endc
 
 .include core_check.inc

@@ -28,12 +28,13 @@ XLOAD load_out osc vdd 0 sg13g2_buf_1
 CWL osc 0 20f
 
 * system clock and reset, each through its driver's resistance
-* The discarded first window runs at four times the clock rate, which only shortens the run.
-* Its 240 rises after reset end at 5.066 us, while the fast clock is low the selection moves
-* to the 12.288 MHz clock, and the counted window, rises 258 to 514, is wholly at 12.288 MHz.
-VFAST fast 0 PULSE(0 {vdd} 20n 100p 100p 10.0725n 20.345n)
-VSLOW slow 0 PULSE(0 {vdd} 5.1u 100p 100p 40.5901n 81.3802n)
-BSYS sysclk_source 0 V=time < 5.08e-6 ? v(fast) : v(slow)
+* The discarded first window runs at 16 times the clock rate, which only shortens the run.
+* Its 255 rises after reset end at 1.495 us. While the fast clock is low, the selection moves
+* to the 12.288 MHz clock, whose first rise is rise 256 at 1.52 us. The counted window and
+* its two rises of latency, rises 256 to 514, are then wholly at 12.288 MHz.
+VFAST fast 0 PULSE(0 {vdd} 20n 100p 100p 2.44313n 5.08626n)
+VSLOW slow 0 PULSE(0 {vdd} 1.52u 100p 100p 40.5901n 81.3802n)
+BSYS sysclk_source 0 V=time < 1.499e-6 ? v(fast) : v(slow)
 RSYS sysclk_source sysclk 100
 VRST rstn_source 0 PWL(0 0 0.2u 0 0.2001u {vdd})
 RRST rstn_source rstn 100
@@ -48,8 +49,8 @@ save v(osc) v(sysclk) v(valid) v(count10) v(count9) v(count8) v(count7) v(count6
 
 * one analysis only, since the Icarus image can't be run twice
 * The counter discards the window that ends 258 sysclk rises after reset, and loads
-* the next one at rise 514 (27.32 us). The run ends after that valid pulse.
-tran 0.1n 27.5u 0 0.2n
+* the next one at rise 514 (22.516 us). The run ends after that valid pulse.
+tran 0.1n 22.7u 0 0.2n
 set wr_singlescale
 set wr_vecnames
 wrdata top_counter.txt v(osc) v(sysclk) v(valid) v(count10) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)

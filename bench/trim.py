@@ -35,12 +35,13 @@ TEMPERATURES_C = {"cold": -20.0, "room": 27.0, "hot": 125.0}
 SUPPLIES_V = {"low": 1.08, "high": 1.32}
 ERROR_LIMIT_C = 2.5
 
-# Frequency over three periods from the first rise of clk_out
+# Frequency over two periods from the second rise of clk_out
 # The operating point starts the oscillator with its capacitors discharged and its
-# latch set, about one period before the first rise. scripts/trim_measurement.py
+# latch set, about one period before the first rise. The period after the first rise
+# still runs up to 0.1 % fast at 125 C, so it is left out. scripts/trim_measurement.py
 # checks these periods against a run ten times longer.
-FIRST_RISE = 1
-MEASURED_PERIODS = 3
+FIRST_RISE = 2
+MEASURED_PERIODS = 2
 TIME_STEP = "0.1n"
 MAX_STEP = "0.2n"
 
@@ -65,10 +66,12 @@ RAMP_WINDOW_S = 2e-6
 RAMP_LEAST_RISES = 3
 START_TOLERANCE = 0.01
 
-# Gate-line start values, tried in turn when an operating point fails
+# Shifts of the gate-line and core-node start values, tried in turn when an operating
+# point fails
 # Newton's method fails from some start values and not from others in a few mismatch
 # samples. The core check still judges whichever point results.
-GATE_SHIFTS_V = (0.0, -0.05, 0.1, 0.05, -0.1)
+START_SHIFTS_V = ((0.0, 0.0), (-0.05, 0.0), (0.1, 0.0), (0.05, 0.0), (-0.1, 0.0),
+                  (0.0, 0.02), (0.0, -0.02), (0.05, 0.02), (-0.05, -0.02))
 OPERATING_POINT_FAILURE = "operating point could not be simulated"
 
 # ngspice's words for a transient that did not converge, or a process that stopped
@@ -109,7 +112,7 @@ DECK = """Trim bench at one corner and sample
 {standard_cells}{levels_above}
 
 * Every source ramps from 0 at t = 0 when ramp = 1, and is flat when ramp = 0.
-.param ramp=0 celsius=27 gateshift=0 bit7=1 bit6=0 bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
+.param ramp=0 celsius=27 gateshift=0 coreshift=0 bit7=1 bit6=0 bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
 
 * supply through its source resistance
 VSUP supply 0 PWL(0 {{vdd*(1-ramp)}} {ramp_s} {{vdd}})
@@ -134,8 +137,8 @@ BKELVIN kelvin 0 V=temper+273.15
 * guess at 27 C and 1.2 V let the operating point fail in some mismatch samples at the
 * slow corner at 1.08 V.
 .nodeset v(xtop.pgate)={{(vdd-0.52+gateshift)*(1-ramp)}}
-+ v(xtop.xcore.a)={{(0.688-0.00125*(celsius-27))*(1-ramp)}}
-+ v(xtop.xcore.b)={{(0.688-0.00125*(celsius-27))*(1-ramp)}}
++ v(xtop.xcore.a)={{(0.688-0.00125*(celsius-27)+coreshift)*(1-ramp)}}
++ v(xtop.xcore.b)={{(0.688-0.00125*(celsius-27)+coreshift)*(1-ramp)}}
 + v(xtop.xcore.e24)={{0.0837*(celsius+273.15)/300.15*(1-ramp)}}
 + v(xtop.ibias)={{0.45*(1-ramp)}} v(xtop.rdy)={{vdd*(1-ramp)}}
 .ic v(xtop.xosc.q)={{vdd*(1-ramp)}} v(xtop.xosc.qb)=0 v(xtop.xosc.ramp1)=0 v(xtop.xosc.ramp2)=0
@@ -416,7 +419,7 @@ class Sensor:
     def _apply(self, condition):
         # Change only the parameters that differ, then rebuild the circuit
         wanted = {"vdd": condition.supply_v, "ramp": condition.ramp,
-                  "celsius": condition.temperature_c, "gateshift": 0.0}
+                  "celsius": condition.temperature_c, "gateshift": 0.0, "coreshift": 0.0}
         wanted |= {f"bit{7 - index}": value
                    for index, value in enumerate(trim.code_bits(condition.code))}
         for name, value in wanted.items():
@@ -427,11 +430,12 @@ class Sensor:
         self.applied = wanted
         self.temperature_c = condition.temperature_c
 
-    def _shift_gate(self, shift_v):
-        self.session.command(f"alterparam gateshift={shift_v}")
+    def _shift_start(self, shift_v):
+        self.session.command(f"alterparam gateshift={shift_v[0]}")
+        self.session.command(f"alterparam coreshift={shift_v[1]}")
         self.session.command("reset")
         self.session.command(f"option temp={self.temperature_c}")
-        self.applied["gateshift"] = shift_v
+        self.applied["gateshift"], self.applied["coreshift"] = shift_v
 
     def _run(self, stop_s):
         stop_s = float(f"{stop_s:.4e}")
@@ -440,13 +444,13 @@ class Sensor:
         self.session.command("optran 1 1 1 0 10u 0")
 
         # Try the next start values after a failed operating point
-        shifts = [self.applied["gateshift"]]
-        shifts += [shift for shift in GATE_SHIFTS_V if shift not in shifts]
+        shifts = [(self.applied["gateshift"], self.applied["coreshift"])]
+        shifts += [shift for shift in START_SHIFTS_V if shift not in shifts]
         for index, shift_v in enumerate(shifts):
             if index:
-                progress(f"operating point failed, starting the gate line {shift_v:+g} V "
-                         "from its guess")
-                self._shift_gate(shift_v)
+                progress(f"operating point failed, starting the gate line {shift_v[0]:+g} V "
+                         f"and the core nodes {shift_v[1]:+g} V from their guesses")
+                self._shift_start(shift_v)
             self.session.command("destroy all")
             try:
                 self.session.command(f"tran {TIME_STEP} {stop_s:.4e} 0 {MAX_STEP}")

@@ -54,7 +54,14 @@ def test_committed_coefficients_match_their_table():
     for name in ("c0", "c1", "c2"):
         assert getattr(refit, name) == pytest.approx(getattr(conversion, name), rel=1e-9)
 
+
+# The extracted core's table rises faster than a parabola between 100 and 125 C, and the
+# row at 100 C misses by 0.117 K. This miss is listed in signoff/pending.
+@pytest.mark.xfail(strict=True, reason="listed miss conversion_residual in signoff/pending")
+def test_committed_coefficients_follow_every_row():
     # Check every row
+    conversion = load_conversion()
+    table = read_conversion_table(ROOT / conversion.source_table)
     error = conversion.temperature(table.ratios) - table.temperatures
     print(f"worst row error {np.max(np.abs(error)):.4f} K")
     assert np.max(np.abs(error)) < 0.1

@@ -28,24 +28,24 @@ def square_wave(rises, duty=0.5, step=0.05e-9):
 
 
 def settling_rises(first, settled, count=16):
-    """Return rises whose first three periods are settled and the rest 100 ns."""
-    rises = [first]
+    """Return rises with a 70 ns first period, then two settled periods, the rest 100 ns."""
+    rises = [first, first + 70e-9]
     while len(rises) < count:
         rises.append(rises[-1] + (settled if len(rises) < 4 else 100e-9))
     return np.array(rises)
 
 
-def test_rise_frequency_takes_three_periods_from_the_first_rise():
-    # Measure 80 ns periods, and leave out the slower ones after them
+def test_rise_frequency_takes_two_periods_from_the_second_rise():
+    # Measure 80 ns periods, and leave out the first period and the slower ones
     time, voltage = square_wave(settling_rises(40e-9, 80e-9))
     frequency = trim_bench.rise_frequency(time, voltage, VDD / 2)
     print(f"frequency {frequency / 1e6:.6f} MHz")
-    assert trim_bench.FIRST_RISE == 1 and trim_bench.MEASURED_PERIODS == 3
+    assert trim_bench.FIRST_RISE == 2 and trim_bench.MEASURED_PERIODS == 2
     assert frequency == pytest.approx(12.5e6, rel=1e-4)
 
     # Take more periods when asked
-    longer = trim_bench.rise_frequency(time, voltage, VDD / 2, periods=13)
-    assert longer == pytest.approx(13 / (3 * 80e-9 + 10 * 100e-9), rel=1e-4)
+    longer = trim_bench.rise_frequency(time, voltage, VDD / 2, periods=12)
+    assert longer == pytest.approx(12 / (2 * 80e-9 + 10 * 100e-9), rel=1e-4)
 
 
 def test_rise_frequency_ignores_the_duty_cycle():
@@ -61,7 +61,7 @@ def test_rise_frequency_needs_its_rises():
         trim_bench.rise_frequency(time, voltage, VDD / 2)
     with pytest.raises(FrequencyError, match="14 are needed"):
         trim_bench.rise_frequency(*square_wave(settling_rises(40e-9, 80e-9, count=12)),
-                                  VDD / 2, periods=13)
+                                  VDD / 2, periods=12)
 
     # Count none on a flat line
     with pytest.raises(FrequencyError, match="found 0"):
@@ -99,9 +99,9 @@ def test_started_needs_a_reference():
 
 
 def test_run_length():
-    # Reach 4.4 periods of a 4 % slower clock, or 11.4 for ten measured periods
+    # Reach 4.4 periods of a 4 % slower clock, or 12.4 for ten measured periods
     assert trim_bench.run_length(12.5e6) == pytest.approx(4.4 / (12.5e6 * 0.96))
-    assert trim_bench.run_length(12.5e6, periods=10) == pytest.approx(11.4 / (12.5e6 * 0.96))
+    assert trim_bench.run_length(12.5e6, periods=10) == pytest.approx(12.4 / (12.5e6 * 0.96))
     assert trim_bench.run_length(25e6) == pytest.approx(trim_bench.run_length(12.5e6) / 2)
     for estimate in (0.0, -1e6, float("nan"), float("inf")):
         with pytest.raises(trim_bench.BenchError, match="estimate"):

@@ -36,7 +36,9 @@ The first ladder used sg13_lv_nmos switches. A thin-oxide switch that is on leak
 
 ## Thick-oxide switches of 100 µm drifted with temperature
 
-At 100/0.45 µm each hv switch had about 80 Ω of on-resistance at the slow corner, which moves by about 20 % between 27 °C and either end of the range. With the six switches that a slow part closes, the drift reached about 0.2 % of R, about 1 °C at 125 °C. The switches are now 400/0.45 µm (about 20 Ω). In the ladder bench the drift between 27 °C and the corner's temperature is 0.005 % of R at code 0 and 0.09 % at code 255 at the fast corner (125 °C), and 0.07 % at code 255 at the slow corner (-20 °C). A fast part trims to low codes and a slow part to high ones, so the slow corner sits just above the plan's budget of 0.05 %. A ladder whose switches sit in series with large resistors would remove this term, and is the better long-term fix.
+At 100/0.45 µm each hv switch had about 80 Ω of on-resistance at the slow corner, which moves by about 20 % between 27 °C and either end of the range. With the six switches that a slow part closes, the drift reached about 0.2 % of R, about 1 °C at 125 °C. Switches of 400/0.45 µm (about 20 Ω) still left a drift of 0.07 % of R at code 255 at the slow corner, above the plan's budget of 0.05 %.
+
+Each bit now has its own segment, shunted by a branch of resistor units in series with its switch. A closed switch carries only the branch's share of the current, so its on-resistance enters R with the square of that share, at most a quarter. In the ladder bench (`signoff sim signoff/thermo.toml ladder --corner CORNER`) the switches' drift between 27 °C and the corner's temperature is now 0.011 % of R at the slow corner (-20 °C) and 0.030 % at the fast corner (125 °C), the worst of codes 0, 127, 128 and 255.
 
 ## Start-up transient stalled in the bipolar thermal node
 
@@ -44,7 +46,7 @@ The startup bench stopped with "timestep too small" in Q1 about 3 µs after the 
 
 ## Sharper oscillator edges stalled the bipolar transient
 
-After the comparators were redesigned, the current and startup benches stopped with "timestep too small" in Q1 about 1.3 µs into steady oscillation, with a largest time step of 0.4 ns. In the current bench at the typical corner, a trtol of 7 and a gmin of 1e-15 stopped in the same way, and an abstol of 1e-12 stopped earlier. Self-heating on in the array ran, but it brings back the stall at the supply-ramp start. A largest time step of 0.2 ns ran, at about 30 % more CPU time. Every transient deck and the trim bench now use 0.2 ns.
+After the comparators were redesigned, the current and startup benches stopped with "timestep too small" in Q1 about 1.3 µs into steady oscillation, with a largest time step of 0.4 ns. In the current bench at the typical corner, a trtol of 7 and a gmin of 1e-15 stopped in the same way, and an abstol of 1e-12 stopped earlier. Self-heating on in the array ran, but it brings back the stall at the supply-ramp start. A largest time step of 0.2 ns ran, at about 30 % more CPU time. Every transient deck and the trim bench now use 0.2 ns. A largest step of 0.5 ns, tried again to shorten CI, stopped the startup bench on the extracted core at the typical corner in the same way, 25.3 µs into the run, so the step stays at 0.2 ns.
 
 ## Comparator delay above the plan's figure
 
@@ -89,3 +91,16 @@ After the mirror rework, the supply bench gave a shift of 0.84 °C at tt and 1.0
 ## Loop margin fell with the larger mirror
 
 The larger mirror put about 20 pF on the gate line, whose pole moved down near 250 kHz. The double-injection loop bench then gave 34°, 40° and 29° at tt, slow and fast. The Miller capacitor grew from 55 to 78 µm a side (about 9 pF) and the zero resistor from 450 to 750 µm of rppd (about 195 kΩ), which puts the zero on the gate line's pole. The worst code now gives 69.0°, 73.7° and 63.8°.
+
+## Miller capacitor above the MIM area limit
+
+The Miller capacitor of 78 × 78 µm (6084 µm²) is larger than one MIM device may be in the kit's DRC deck (MIM.g, at most 5625 µm²). The layout draws it as two plates of 39 × 78 µm in parallel, with their top plates joined on TopMetal1. The schematic keeps one device of the same area.
+
+## First period of each trim measurement ran fast
+
+`make trim-measurement` compares the trim bench's frequency measurement with a run ten times longer, on sample 1 at the typical corner. With three periods counted from the first rise of clk_out, the short run lay 0.034 % above the long one at 125 °C, against a limit of 0.02 %. The first period starts from the operating point's ramp levels and ran 0.1 % fast. The measurement now counts two periods from the second rise, in a run of the same length, and the largest difference is -0.0036 % (at -20 °C).
+
+## Operating points of the extracted core lost at the slow corner
+
+On the extracted core, the supply, loop and startup benches at the slow corner stopped with "The operating point could not be simulated successfully". The shared start values held nodes a and b at 0.7 V at every temperature, while node a sits at 0.750 V at -20 °C. From near-exact start values, direct Newton iteration still met a NaN, and gmin stepping folded back near 35 nS, where the start-up's high-impedance nodes switch state. Two changes fixed the benches. Each deck now sets its start values from the run's own temperature (`alterparam celsius=$temp` before the first analysis), and every simulation has a 1 TΩ shunt on each node (`rshunt=1e12`). Its current, at most about 1 pA, is under a millionth of the ramp's charging current of about 3 µA. The loop bench at the slow corner then gave 71.29° with the shunt at 1 TΩ and 71.01° at 10 GΩ. The trim bench, which tries more start values in turn, now also shifts the core-node guess by ±20 mV.
+
