@@ -84,6 +84,11 @@ IINJECT 0 pgate dc 0 ac 0
 * absolute temperature as a node voltage, since a behavioural source follows temper
 BKELVIN kelvin 0 V=temper+273.15
 
+* 1 TOhm shunt on every node
+* It gives the start-up's high-impedance nodes a DC path. Without it, gmin stepping folded
+* near 35 nS and the AC analyses at code 255 at the slow corner lost their operating point.
+.option rshunt=1e12
+
 * start values for the loop, following the temperature
 .param celsius=27
 .nodeset v(pgate)={vdd-0.52} v(amp_out)={vdd-0.52} v(xcore.a)={0.688-0.00125*(celsius-27)}

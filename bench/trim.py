@@ -70,8 +70,17 @@ START_TOLERANCE = 0.01
 # point fails
 # Newton's method fails from some start values and not from others in a few mismatch
 # samples. The core check still judges whichever point results.
-START_SHIFTS_V = ((0.0, 0.0), (-0.05, 0.0), (0.1, 0.0), (0.05, 0.0), (-0.1, 0.0),
-                  (0.0, 0.02), (0.0, -0.02), (0.05, 0.02), (-0.05, -0.02))
+START_SHIFTS_V = tuple((gate, core) for core in (0.0, 0.02, -0.02, 0.04, -0.04)
+                       for gate in (0.0, -0.05, 0.1, 0.05, -0.1))
+
+# Last resort for an operating point that no start value reaches
+# A 1 TOhm shunt on every node gives the start-up's high-impedance nodes a DC path. It
+# changes the frequency by under a millionth.
+SHUNT_OPTION = "option rshunt=1e12"
+
+# A measurement that stalls in the bipolar array runs once more with a smaller largest step.
+STALL_MAX_STEP = "0.1n"
+STALL_FAILURE = "Timestep too small"
 OPERATING_POINT_FAILURE = "operating point could not be simulated"
 
 # ngspice's words for a transient that did not converge, or a process that stopped
@@ -407,6 +416,7 @@ class Sensor:
         self.session = session
         self.folder = Path(folder)
         self.applied = {}
+        self.shunted = False
 
     def prepare(self):
         # Check that signoff's start-up file reached ngspice
@@ -443,22 +453,40 @@ class Sensor:
         # Stop ngspice from replacing a failed operating point with a transient one
         self.session.command("optran 1 1 1 0 10u 0")
 
-        # Try the next start values after a failed operating point
+        # Try the next start values after a failed operating point, then the same with
+        # the node shunt
         shifts = [(self.applied["gateshift"], self.applied["coreshift"])]
         shifts += [shift for shift in START_SHIFTS_V if shift not in shifts]
-        for index, shift_v in enumerate(shifts):
-            if index:
-                progress(f"operating point failed, starting the gate line {shift_v[0]:+g} V "
-                         f"and the core nodes {shift_v[1]:+g} V from their guesses")
-                self._shift_start(shift_v)
+        attempts = [(False, shift) for shift in shifts] + [(True, shift) for shift in shifts]
+        max_step = MAX_STEP
+        index = 0
+        while True:
+            shunt, shift_v = attempts[index]
             self.session.command("destroy all")
             try:
-                self.session.command(f"tran {TIME_STEP} {stop_s:.4e} 0 {MAX_STEP}")
+                self.session.command(f"tran {TIME_STEP} {stop_s:.4e} 0 {max_step}")
                 break
             except SpiceError as error:
-                if OPERATING_POINT_FAILURE not in str(error) or self.applied["ramp"] \
-                        or index == len(shifts) - 1:
+                last = index == len(attempts) - 1
+                stalled = STALL_FAILURE in str(error) and max_step == MAX_STEP \
+                    and not self.applied["ramp"] and self.session.running()
+                if stalled:
+                    progress(f"the transient stalled, running it again with a largest step "
+                             f"of {STALL_MAX_STEP}")
+                    max_step = STALL_MAX_STEP
+                    continue
+                if OPERATING_POINT_FAILURE not in str(error) or self.applied["ramp"] or last:
                     raise
+            index += 1
+            shunt, shift_v = attempts[index]
+            if shunt and not self.shunted:
+                progress("no start value reached the operating point, so every node gets "
+                         "a 1 TOhm shunt from now on")
+                self.session.command(SHUNT_OPTION)
+                self.shunted = True
+            progress(f"operating point failed, starting the gate line {shift_v[0]:+g} V "
+                     f"and the core nodes {shift_v[1]:+g} V from their guesses")
+            self._shift_start(shift_v)
 
         # Make sure the run is a new one that reached its end
         plot = [line.strip() for line in self.session.command("echo $curplot") if line.strip()]

@@ -23,7 +23,7 @@ Findings of the plan review
    * - R2
      - An off thin-oxide switch leaks nA per µm at 125 °C and shunts its segment, and a narrow switch's on-resistance moves with the supply.
      - blocker
-     - Switched segments sit at the top of the string. The switches are sg13_hv_nmos, 400/0.45 µm, because thin-oxide switches leaked their gate current into the string (see the design failures). The on-resistance drift between 27 °C and the slow corner's -20 °C is 0.07 % of R at code 255, above the 0.05 % budget line, and a conductance ladder is the planned fix.
+     - Switched segments sit at the top of the string. The switches are sg13_hv_nmos, 400/0.45 µm, because thin-oxide switches leaked their gate current into the string (see the design failures). Each switch sits in series with a branch of resistor units that shunts its segment, so its on-resistance enters R with at most a quarter of its weight. The drift between 27 °C and the corner's temperature is 0.011 % of R at the slow corner and 0.030 % at the fast corner (case V5).
      - Ladder bench (``bench/ladder.sp``) at the fast corner at 125 °C and the slow corner at 1.08 V, which prints the error and its drift from 27 °C at codes 0, 127, 128 and 255. It is run by hand with ``signoff sim signoff/thermo.toml ladder --corner CORNER``. ``signoff run`` doesn't run it, since no row uses it.
    * - R3
      - A failed operating point silently becomes a transient one, and the loop bench then prints a phase margin for a railed op-amp.
@@ -44,7 +44,7 @@ Findings of the plan review
      - A weak first stage needs 2.4 ns on a 9.8 mV/ns ramp, and a latch fired by a 3 µA pull-up moves 0.2 ns across the supply.
      - major
      - Most comparator current is in the first stage, and the latch is fired from a driven edge.
-     - Comparator bench (``bench/comparator.sp``) on the real mirror and capacitor ramp at both supply ends and -20, 27 and 125 °C. It is run by hand like the ladder bench, and ``signoff run`` doesn't run it.
+     - Comparator bench (``bench/comparator.sp``) on the real mirror and capacitor ramp at both supply ends and -20, 27 and 125 °C. ``make comparator-mismatch`` runs it on 20 samples at each corner (case V3). ``signoff run`` doesn't run it, since no row uses it.
    * - R7
      - With a NOR latch, both comparator outputs high discharge neither capacitor, and the oscillator stops.
      - major
@@ -98,3 +98,91 @@ Cases of the second review
      - major
      - The test-mode logic is not built yet. Its description in ``signoff/pending`` requires a frame that starts at test_mode's rise, with the window start, the bit positions and order of tdi and tdo and a load-enable bit defined, and a shadow register that updates trim only at a window boundary.
      - Not covered yet. A logic-bench case that shifts a code, holds it through a window and reads the count back comes with the test-mode logic.
+
+Cases from the first transistor-level CI run
+--------------------------------------------
+
+The first CI run of the whole sensor on transistors named the cases below. Figures marked CI come from the CI run of the commit that holds this table, whose log and ``build/signoff/*/report.json`` give every value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - The error after trim had a sigma of 1.03 °C at 125 °C at tt over 20 samples, with the shape of a voltage added to ΔVBE. A DC run of ptat_core alone gave 0.72 °C of it from the oscillator leg's ratio to the core current, because the PMOS mirror ran in moderate inversion.
+     - blocker
+     - The core pair is 32/16 µm and the oscillator leg 64/16 µm, built from 8/16 µm units, with a cascode that holds the leg's drain near node a. The op-amp pair is 80/10 µm. The leg's share of the spread fell to about 0.16 °C in the offset bench. The cause and fix are in the design failures.
+     - Offset bench (``bench/offset.sp``), which reads the leg current at -20, 27 and 125 °C in seconds. On the extracted core it gives core_offset_sigma in ``signoff/core.toml``, 20 samples at each corner. The trim bench in CI confirms it.
+   * - V2
+     - The reading at 1.08 V lay up to 0.86 °C from the one at 1.32 V at tt, and more at slow, with a loop gain of 44.6 to 61 dB.
+     - major
+     - The loop offset no longer moves with the supply (0.050 and 0.044 mV at 1.08 and 1.32 V at the slow corner). The supply bench now prints each end against 1.2 V (``low_end_c``, ``high_end_c``) and the loop offset at both ends. At the slow corner the low end still reads 0.41 °C high at 27 °C and code 128, and 0.55 °C high at -20 °C and code 225, above the 0.3 °C line. The fast corner gives 0.02 °C. The cause lies in the oscillator, not the loop, and is not found yet.
+     - Supply bench at every corner in CI. The low end at the slow corner stands in ``signoff/pending`` as supply_end_budget.
+   * - V3
+     - The comparator delay is 4.0 ns, against 1.4 ns in the plan, and its spread over corners and mismatch was not measured.
+     - major
+     - ``make comparator-mismatch`` runs the comparator bench on 20 samples at each corner. The part of the delay that does not scale with the period averages 1.30, 1.45 and 1.09 ns at tt, slow and fast, a change of +0.15 and -0.21 ns from tt. In reading terms the change is +0.23 °C (slow) and -0.05 °C (fast) at 125 °C, inside the budget line of 0.47 °C, so the budget closes on this line although fast misses 0.15 ns. The delay's sigma over mismatch is 0.21, 0.30 and 0.18 ns at 27 °C and 1.08 V, a random reading term of 0.25 to 0.28 °C at 125 °C that the plan's budget did not hold.
+     - ``make comparator-mismatch``. 6 of its 60 runs lost their operating point (1 at tt, 4 at slow, 1 at fast), so those corners hold 19, 16 and 19 samples.
+   * - V4
+     - The loop bench broke the loop with neither side loaded as in the circuit, at the middle code only, and fast sample 12 of the trim bench stalled in Q1 at code 0.
+     - major
+     - The loop bench opens the loop by double injection between the op-amp output and the gate line, with both sides loaded as in the circuit, at codes 0, 128 and 255, and the row takes the worst. The stall is described in the design failures.
+     - Loop bench at every corner in CI. The trim bench at the fast corner in CI.
+   * - V5
+     - The ladder's on-resistance drift was 0.07 % of R at code 255 at the slow corner, above 0.05 %.
+     - major
+     - Each bit has its own segment shunted by a branch of resistor units in series with its switch. The drift is 0.011 % at slow and 0.030 % at fast.
+     - Ladder bench, ``signoff sim signoff/thermo.toml ladder --corner CORNER``, run by hand for these figures.
+   * - V6
+     - CI took 53.5 minutes and 17667 CPU-s, and single runs took about 22 minutes.
+     - major
+     - Each trim measurement counts two periods after the first, within 0.0036 % of a run ten times longer (``make trim-measurement``). The top bench runs one discarded window at 16 times the clock rate and one counted window. The configurations run side by side.
+     - ``scripts/bench_cpu.py`` at the end of ``make check`` (CI). The figures of the CI run are in the README.
+   * - V7
+     - The resistor is rppd alone while the specification names rppd in series with rsil, and the reason stood only in the plan.
+     - minor
+     - ``make resistors`` prints both materials at -20, 27 and 125 °C. At tt rppd gives 1037.35, 1042.95 and 1060.36 Ω (+152 ppm/K) and rsil 26.96, 31.53 and 41.20 Ω (+3115 ppm/K). Both coefficients are positive, so no series mix cancels them. The README says so.
+     - ``make resistors``.
+   * - V8
+     - Every row ran only at its own corner's temperature and supply.
+     - minor
+     - ``make crossings`` runs the loop, startup and supply benches at the ss process at 125 °C and the ff process at -20 °C, at both supply ends.
+     - ``make crossings``, outside CI. Its figures are in the README.
+   * - V9
+     - ``make sim`` simulated the whole top for two windows, about 21 minutes on one core, and printed nothing while it ran.
+     - minor
+     - ``make sim`` simulates four periods of the whole circuit at 27 °C and prints the frequency, the count and the temperature. It took 8.2 s.
+     - ``make sim``. The two-window count through the counter stays in the top bench of CI.
+
+Review of the plan for the drawn core, the model and the logic
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - The trim bench's own deck would define ptat_core twice once the core is drawn.
+     - blocker
+     - The trim bench includes only the levels above the listed cells (relax_osc and thermo_top), and fails unless the ptat_core in the netlist is the one the configuration gives.
+     - The trim bench prints ``netlist_extracted`` in every sample. ``tests/test_trim_bench.py`` checks the netlist test on written cases.
+   * - W2
+     - The core's offset row ran at tt only, and a printed magnitude reads low.
+     - major
+     - The offset bench prints the signed v(a) - v(b) of the closed loop, and core_offset_sigma runs 20 samples at each corner on the extracted core.
+     - ``signoff/core.toml`` in CI.
+   * - W5
+     - CI's time is set by the longest single run, not only by total CPU.
+     - major
+     - The top bench has one discarded and one counted window, and the configurations run side by side. The longest single runs are the top and startup benches.
+     - ``scripts/bench_cpu.py`` in CI, which prints each bench's CPU time and its longest run.

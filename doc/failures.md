@@ -50,7 +50,9 @@ After the comparators were redesigned, the current and startup benches stopped w
 
 ## Comparator delay above the plan's figure
 
-The plan assumed a comparator delay of 1.4 ns. The comparator bench at the typical corner measures 4.0 ns at 27 °C, 4.5 ns at -20 °C and 3.4 ns at 125 °C, which is 10.5 % of the half-period at 27 °C. A faster first stage would need more tail current, and the current bench at the typical corner already draws 33.7 µA of the 40 µA limit. The delay's typical part and its temperature slope are inside the frequency that the conversion is fitted to, so only its spread between corners enters the error. Its change between the supply ends is 0.018 ns, inside the plan's 0.06 ns. The spread between corners is measured in the next design step.
+The plan assumed a comparator delay of 1.4 ns. The comparator bench at the typical corner measures 4.0 ns at 27 °C, 4.5 ns at -20 °C and 3.4 ns at 125 °C, which is 10.5 % of the half-period at 27 °C. A faster first stage would need more tail current, and the current bench at the typical corner already draws 33.7 µA of the 40 µA limit. The delay's typical part and its temperature slope are inside the frequency that the conversion is fitted to, so only its spread between corners enters the error. Its change between the supply ends is 0.018 ns, inside the plan's 0.06 ns.
+
+`make comparator-mismatch` ran the bench on 20 mismatch samples at each corner with the extracted core. The part of the delay that does not scale with the period averages 1.30 ns at tt, 1.45 ns at slow and 1.09 ns at fast, so the fast corner moves it by 0.21 ns, more than the plan's 0.15 ns. In reading terms the corner change is only +0.23 °C (slow) and -0.05 °C (fast) at 125 °C, because each corner's periods differ, and the budget line of 0.47 °C holds. The delay's sigma over mismatch, 0.21 ns at tt, adds a random 0.25 °C at 125 °C that the plan did not budget. A faster comparator is still the fix, and it waits for current that the supply-current row leaves.
 
 ## Error after trim missed with mismatch
 
@@ -102,5 +104,9 @@ The Miller capacitor of 78 × 78 µm (6084 µm²) is larger than one MIM device 
 
 ## Operating points of the extracted core lost at the slow corner
 
-On the extracted core, the supply, loop and startup benches at the slow corner stopped with "The operating point could not be simulated successfully". The shared start values held nodes a and b at 0.7 V at every temperature, while node a sits at 0.750 V at -20 °C. From near-exact start values, direct Newton iteration still met a NaN, and gmin stepping folded back near 35 nS, where the start-up's high-impedance nodes switch state. Two changes fixed the benches. Each deck now sets its start values from the run's own temperature (`alterparam celsius=$temp` before the first analysis), and every simulation has a 1 TΩ shunt on each node (`rshunt=1e12`). Its current, at most about 1 pA, is under a millionth of the ramp's charging current of about 3 µA. The loop bench at the slow corner then gave 71.29° with the shunt at 1 TΩ and 71.01° at 10 GΩ. The trim bench, which tries more start values in turn, now also shifts the core-node guess by ±20 mV.
+On the extracted core, the supply, loop and startup benches at the slow corner stopped with "The operating point could not be simulated successfully". The shared start values held nodes a and b at 0.7 V at every temperature, while node a sits at 0.750 V at -20 °C. From near-exact start values, direct Newton iteration still met a NaN, and gmin stepping folded back near 35 nS, where the start-up's high-impedance nodes switch state. Two changes fixed the benches. Each deck now sets its start values from the run's own temperature (`alterparam celsius=$temp` before the first analysis), and every simulation of `signoff/thermo.toml` has a 1 TΩ shunt on each node (`rshunt=1e12`). Its current, at most about 1 pA, is under a millionth of the ramp's charging current of about 3 µA. The loop bench at the slow corner then gave 71.29° with the shunt at 1 TΩ and 71.01° at 10 GΩ. The trim bench, which tries more start values in turn, now also shifts the core-node guess by ±20 mV. The offset bench of `signoff/core.toml` runs without the shunt. It follows the temperature by DC sweeps, and with the shunt slow sample 11 of 60 lost its operating point in CI, while `signoff sim signoff/core.toml offset` without it converged in all 60. Convergence of the extracted core still depends on its start values in a few samples, so other mismatch runs can meet the same failure.
+
+## Low supply end at the slow corner
+
+This failure is not fixed yet. The supply bench on the extracted core at the slow corner reads 0.41 °C high at 1.08 V against 1.2 V at 27 °C and code 128, and 0.55 °C high at -20 °C and code 225, where a slow part trims. The plan allows 0.3 °C for each supply end. The loop offset is 0.050 mV at 1.08 V and 0.044 mV at 1.32 V in the same run, so the loop is not the cause. The ladder switches' on-resistance moves R by at most 0.03 % between the ends, about 0.1 °C. The rest lies in the oscillator and its leg, and is not found yet. The locked supply_shift row (1 °C between 1.08 and 1.32 V) holds at every corner.
 
