@@ -86,6 +86,10 @@ resistors:
 trim-measurement:
 	cd $(ROOT) && python3 scripts/trim_measurement.py --corner tt --seed 1 --out build/trim_measurement
 
+# Sweep the sensor on transistors and refit the conversion
+conversion:
+	cd $(ROOT) && python3 scripts/sweep_conversion.py && python3 scripts/fit_conversion.py
+
 # Run the comparator bench with 20 mismatch samples at each corner
 comparator-mismatch:
 	cd $(ROOT) && for corner in tt slow fast; do \

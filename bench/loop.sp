@@ -86,7 +86,7 @@ BKELVIN kelvin 0 V=temper+273.15
 
 * 1 TOhm shunt on every node
 * It gives the start-up's high-impedance nodes a DC path. Without it, gmin stepping folded
-* near 35 nS and the AC analyses at code 255 at the slow corner lost their operating point.
+* near 35 nS and this deck lost its operating point at code 255 at the slow corner.
 .option rshunt=1e12
 
 * start values for the loop, following the temperature

@@ -28,6 +28,11 @@ XLOAD load_out clk_out vdd 0 sg13g2_buf_1
 CWL clk_out 0 20f
 
 
+* 1 TOhm shunt on every node
+* It gives the start-up's high-impedance nodes a DC path. Without it, gmin stepping folded
+* near 35 nS and this deck lost its operating point at the slow corner.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0

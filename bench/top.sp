@@ -42,6 +42,11 @@ RRST rstn_source rstn 100
 * counter in Icarus
 .include counter_cosim.inc
 
+* 1 TOhm shunt on every node
+* It gives the start-up's high-impedance nodes a DC path. Without it, gmin stepping folded
+* near 35 nS and this deck lost its operating point at the slow corner.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0

@@ -18,25 +18,61 @@ pepper-thermo is an on-die temperature-to-frequency sensor for class-D audio amp
    op-amp: + on b, - on a, output drives the PMOS gate line; start-up pulls the gate line and releases rdy
 ```
 
+The PTAT core (array, trimmed resistor with its switches, op-amp with its Miller capacitor and zero resistor, mirror and start-up) is drawn by `layout/ptat_core.py`. Every bench simulates the core as extracted from that layout. The oscillator, the buffer and the counter are still schematics.
+
 ## Results
 
-Every figure below comes from the schematic (transistor level, estimated wire loads) at the corner named, in the run named, on the cells of this commit. Nothing is drawn or extracted yet. The CI run of the commit (`.ci/run`) repeats each of them at every corner of the specification. It prints the rows that are not met, and you find every row's figure in `build/signoff/thermo/report.json` and in each run's log under `build/signoff/thermo/spec`.
+The table gives every row of the specification that is built, from the CI run of commit @@COMMIT@@ (`.ci/run` on a clean clone). In that run ptat_core is extracted from its layout, and the oscillator, buffer and counter are schematics with estimated wire loads. A row with samples gives the worst of its 20 mismatch samples at each corner. You find every figure in `build/signoff/*/report.json` and each run's log under `build/signoff/*/spec` after `make check`.
 
-| row | limit | figure | corner | run |
+| row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| count_centre | 490 to 510 counts | 497 counts | tt | `make sim` (`signoff sim signoff/thermo.toml top --corner tt`) |
-| count_agreement | at most 1 count | 0 counts | tt | the same run |
-| supply_shift | at most 1 °C | 0.50 °C, 0.98 °C, 0.14 °C | tt, slow, fast | `signoff sim signoff/thermo.toml supply --corner CORNER` |
-| ramp_settling | at most 1 % | 0.027 %, 0.035 %, 0.0093 % | tt, slow, fast | `signoff sim signoff/thermo.toml startup --corner CORNER` |
-| loop_phase_margin | at least 50° | 62.6°, 67.4°, 57.4° | tt, slow, fast | `signoff sim signoff/thermo.toml loop --corner CORNER` |
-| supply_current | at most 40 µA | 33.7 µA | tt | `signoff sim signoff/thermo.toml current --corner tt` |
-| error_after_trim | at most 2.5 °C | 3.06 °C, 2.85 °C, 3.68 °C (not met, 19 of 20 samples gave a value at fast) | tt, slow, fast | trim bench, 20 samples a corner, in the CI run of commit 16f0ef9 |
-| error_after_trim_stretch | stretch goal, at most 1.5 °C | the same figures (not met) | tt, slow, fast | the same run |
-| cold_start_yield | at least 0.95 | 18 of 20 samples, 0.90 (not met) | slow | the same run |
-| logic_bench | 0 failures | 0 | none | `signoff sim signoff/thermo.toml logic` |
-| logic_reset | 0 unknown outputs | 0 | none | the same run |
+@@RESULTS@@
 
 Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`.
+
+## Error budget
+
+The plan holds the error after trim at 125 °C to lines of a budget. The table puts the figure measured for each line beside the plan's, as reading error at 125 °C.
+
+| line | plan | measured | run |
+|---|---|---|---|
+| op-amp offset, sigma over 20 samples | 0.25 mV (0.65 °C as the worst of 20) | 0.274, 0.272 and 0.279 mV at tt, slow and fast | core_offset_sigma in the CI run, extracted core |
+| comparator and latch delay, change between corners | 0.47 °C (0.15 ns) | +0.23 °C (+0.15 ns) at slow and -0.05 °C (-0.21 ns) at fast, against tt | `make comparator-mismatch`, 20 samples a corner, extracted core |
+| comparator and latch delay, mismatch | not budgeted | sigma 0.25, 0.26 and 0.28 °C at tt, slow and fast | the same run |
+| each supply end, against 1.2 V at 27 °C | 0.3 °C | @@SUPPLYEND@@ | supply bench in the CI run, code 128, extracted core |
+| trim switches, drift of R between 27 °C and the corner | 0.05 % (0.2 °C) | 0.011 % at slow, 0.030 % at fast | `signoff sim signoff/thermo.toml ladder --corner CORNER`, extracted core |
+| rppd coefficient between corners | 0.1 °C | 3.4 ppm/K between slow and tt, about 0.13 °C | `python3 scripts/run_deck.py bench/resistors.sp --corner CORNER` |
+| fixed conversion against its own table | not budgeted | 0.117 K at 100 °C | `python3 scripts/fit_conversion.py` |
+| trim measurement against a run ten times longer | not budgeted | 0.0036 % (about 0.015 °C) | `make trim-measurement` |
+
+## Layout
+
+The drawn core takes @@AREA@@ µm² (the CI run's ptat_core.area_um2). The kit's DRC deck finds no error, LVS matches the schematic, and `make rules` measures the latch-up (LU.b) and wide-metal spacing rules that the kit's deck leaves out. `scripts/plot_layout.py` draws the picture below from `build/layout/ptat_core.gds`.
+
+![ptat_core layout](doc/ptat_core_layout.png)
+
+The array puts Q1 at the centre of a 7 × 7 common centroid with a ring of dummies. The op-amp pair is a common centroid, the mirror legs are interleaved with end dummies, and the resistor segments are interleaved with end dummies. The Miller capacitor is drawn as two plates, since one MIM device may hold at most 5625 µm².
+
+## Resistor material
+
+The specification names rppd in series with rsil, sized so that their coefficients cancel. In this kit both coefficients are positive, so no series mix cancels them, and the resistor is rppd alone. `make resistors` prints both materials at the typical corner.
+
+| material | -20 °C | 27 °C | 125 °C | coefficient, -20 to 125 °C |
+|---|---|---|---|---|
+| rppd | 1037.35 Ω | 1042.95 Ω | 1060.36 Ω | +152 ppm/K |
+| rsil | 26.96 Ω | 31.53 Ω | 41.20 Ω | +3115 ppm/K |
+
+The fixed conversion removes rppd's coefficient together with the typical comparator delay.
+
+## Crossings
+
+`make crossings` runs the loop, startup and supply benches at the slow process at 125 °C and the fast process at -20 °C, at both supply ends, outside CI. Its last run gave the figures below, on the extracted core.
+
+@@CROSSINGS@@
+
+## CI time
+
+@@CITIME@@
 
 ## Tools
 
@@ -48,14 +84,15 @@ You need the tools below on your PATH. `.ci/run` installs the Python packages an
 | ngspice 45 | every analog bench |
 | Icarus Verilog 13 | the counter's testbench and its co-simulation in ngspice (d_cosim) |
 | Yosys | synthesis check of the counter |
+| KLayout's Python module `klayout` | the layout script, the rules script and the layout picture |
 | Python 3.11 with NumPy and pytest | the trim, conversion and measurement code in `thermo/` and the bench scripts |
-| IHP SG13G2 PDK in `$PDK_ROOT` | device models and the standard cell that loads the buffer |
+| IHP SG13G2 PDK in `$PDK_ROOT` | device models, the kit's PCells and DRC deck, and the standard cell that loads the buffer |
 
 `signoff` is a tool that the project needs, and it is not part of the project. Its last line is the verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a clean run ends with SIGNOFF OPEN.
 
 ## Use
 
-Run the whole sensor at the typical corner, and print its count and the temperature that it reads:
+Run the whole sensor at the typical corner for four periods, and print its frequency, count and temperature (about 10 s):
 
 ```
 make sim
@@ -67,7 +104,7 @@ Run every test and the sign-off. This is the project's test command, and `.ci/ru
 make check
 ```
 
-`make check` builds the counter for co-simulation, runs pytest and the counter's testbench, runs `signoff run` on every configuration in `signoff/`, and prints the CPU time of each bench.
+`make check` builds the counter for co-simulation, draws and extracts the core, runs pytest, the counter's testbench and the rules script, runs `signoff run` on every configuration in `signoff/` side by side, and prints the CPU time of each bench.
 
 While you design, run one bench at one corner, for example:
 
@@ -75,15 +112,27 @@ While you design, run one bench at one corner, for example:
 signoff sim signoff/thermo.toml loop --corner slow
 ```
 
+These targets run outside CI and record figures that the README and the design review quote:
+
+| target | what it runs |
+|---|---|
+| `make layout`, `make extracted`, `make rules` | draws the core, extracts it, and checks the latch-up and wide-metal rules |
+| `make resistors` | rppd and rsil at -20, 27 and 125 °C |
+| `make trim-measurement` | the trim bench's frequency measurement against a run ten times longer |
+| `make comparator-mismatch` | the comparator bench on 20 mismatch samples at each corner |
+| `make crossings` | the loop, startup and supply benches at the crossings of process and temperature |
+| `make conversion` | the conversion sweep and fit on transistors |
+
 ## Files
 
 | folder | content |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block |
+| `layout/` | the layout script of ptat_core, its extraction set-up, the rules script and the netlist writer |
 | `bench/` | ngspice decks, one per row, and the bench scripts |
 | `rtl/` | the counter in SystemVerilog |
 | `thermo/` | frequency extraction, trim computation and count-to-temperature conversion |
-| `scripts/` | the conversion sweep and fit, and the CPU time report |
+| `scripts/` | the conversion sweep and fit, the crossings, the layout picture and the CPU time report |
 | `tests/` | pytest cases and the planted faults |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design failures |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `doc/` | the design review table, the design failures and the layout picture |

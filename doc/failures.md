@@ -68,7 +68,7 @@ In the CI run of commit 16f0ef9, the loop bench with the op-amp's inputs swapped
 
 ## Trim bench transient stalled in Q1 at the fast corner
 
-This failure is not fixed yet. In the CI runs of commits 16f0ef9 and e3c3a2e, fast sample 12 stopped with "Timestep too small" in Q1 of the array at 27 °C and 1.08 V, 0.84 µs into the run, at code 0. It is the same bipolar stall as the one met at start-up, now in a mismatch sample with the lowest ladder code. The sample gives no value, and the error-after-trim row stays pending with it. The fix to try is a ladder or array change that keeps Q1's current away from the stall, not a looser time step.
+In the CI runs of commits 16f0ef9 and e3c3a2e, fast sample 12 stopped with "Timestep too small" in Q1 of the array at 27 °C and 1.08 V, 0.84 µs into the run, at code 0. It is the same bipolar stall as the one met at start-up, now in a mismatch sample with the lowest ladder code. In the CI run of commit d165da0, with the extracted core and a node shunt in every simulation, fast samples 3 and 5 stalled in the same way. Both ran to the end without the shunt (`python3 bench/trim.py` on the CI run's sample decks, with the shunt taken out of the header). A measurement that stalls now runs once more with a largest step of 0.1 ns, which is smaller, not larger, than the step that stalled.
 
 ## Oscillator-leg ratio drifted with the mirror's mismatch
 
@@ -104,7 +104,9 @@ The Miller capacitor of 78 × 78 µm (6084 µm²) is larger than one MIM device 
 
 ## Operating points of the extracted core lost at the slow corner
 
-On the extracted core, the supply, loop and startup benches at the slow corner stopped with "The operating point could not be simulated successfully". The shared start values held nodes a and b at 0.7 V at every temperature, while node a sits at 0.750 V at -20 °C. From near-exact start values, direct Newton iteration still met a NaN, and gmin stepping folded back near 35 nS, where the start-up's high-impedance nodes switch state. Two changes fixed the benches. Each deck now sets its start values from the run's own temperature (`alterparam celsius=$temp` before the first analysis), and every simulation of `signoff/thermo.toml` has a 1 TΩ shunt on each node (`rshunt=1e12`). Its current, at most about 1 pA, is under a millionth of the ramp's charging current of about 3 µA. The loop bench at the slow corner then gave 71.29° with the shunt at 1 TΩ and 71.01° at 10 GΩ. The trim bench, which tries more start values in turn, now also shifts the core-node guess by ±20 mV. The offset bench of `signoff/core.toml` runs without the shunt. It follows the temperature by DC sweeps, and with the shunt slow sample 11 of 60 lost its operating point in CI, while `signoff sim signoff/core.toml offset` without it converged in all 60. Convergence of the extracted core still depends on its start values in a few samples, so other mismatch runs can meet the same failure.
+On the extracted core, the supply, loop and startup benches at the slow corner stopped with "The operating point could not be simulated successfully". The shared start values held nodes a and b at 0.7 V at every temperature, while node a sits at 0.750 V at -20 °C. Direct Newton iteration met a NaN even from near-exact start values, gmin stepping folded back near 35 nS, where the start-up's high-impedance nodes switch state, and source stepping then succeeded or failed with small changes of the circuit.
+
+Each deck now sets its start values from the run's own temperature (`alterparam celsius=$temp` before the first analysis). The supply, loop, startup and top benches also put a 1 TΩ shunt on every node (`.option rshunt=1e12`), since without it the loop bench at code 255, the startup bench and the top bench still lost their operating points at the slow corner. With the shunt the loop bench gave 71.29° at the slow corner, and 71.01° with a 10 GΩ shunt, so a shunt of 1 TΩ moves the margin by far less than 0.3°. The shunt is not global. In the CI run of commit d165da0, which had it in every simulation, the current bench at tt and slow sample 11 of the offset bench lost their operating points, which they reach without it. The trim bench tries 25 start values for the gate line and the core nodes in turn, and then the same 25 with the shunt, whose current of at most about 1 pA is under a millionth of the ramp's charging current of about 3 µA. Convergence of the extracted core still depends on its start values, so a mismatch run outside CI can meet the same failure. In `make comparator-mismatch`, 6 of 60 runs did.
 
 ## Low supply end at the slow corner
 
