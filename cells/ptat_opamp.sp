@@ -57,6 +57,7 @@ XM6 out out vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=5.44p ad=5.44p ps=34.7u pd=3
 * the zero onto the gate line's pole.
 XRZ x xz vss rppd w=1e-6 l=750e-6
 * 78 x 78 um, about 9 pF
+* The layout draws it as two 39 x 78 um plates, since one MIM may hold at most 5625 um2.
 XCC xz out cap_cmim w=78e-6 l=78e-6
 
 .ends ptat_opamp

@@ -39,7 +39,7 @@ Findings of the plan review
      - The error budget did not close (2.9 °C against 2.5 °C).
      - major
      - The budget is kept in fractional frequency at 125 °C, with the delay spread between corners held at 0.15 ns, each supply end at 0.075 % and the offset designed for 0.25 mV sigma.
-     - Not covered yet. The per-line breakdown at the slow and fast corners comes with the model.
+     - The README's error-budget table, which puts a measured figure beside each line, from the runs it names. The model's breakdown by line at each corner is not built yet.
    * - R6
      - A weak first stage needs 2.4 ns on a 9.8 mV/ns ramp, and a latch fired by a 3 µA pull-up moves 0.2 ns across the supply.
      - major
@@ -102,7 +102,7 @@ Cases of the second review
 Cases from the first transistor-level CI run
 --------------------------------------------
 
-The first CI run of the whole sensor on transistors named the cases below. Figures marked CI come from the CI run of the commit that holds this table, whose log and ``build/signoff/*/report.json`` give every value.
+The first CI run of the whole sensor on transistors named the cases below. Figures from CI come from the CI run of commit c00ceec, whose ``build/signoff/*/report.json`` gives every value.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +117,7 @@ The first CI run of the whole sensor on transistors named the cases below. Figur
      - The error after trim had a sigma of 1.03 °C at 125 °C at tt over 20 samples, with the shape of a voltage added to ΔVBE. A DC run of ptat_core alone gave 0.72 °C of it from the oscillator leg's ratio to the core current, because the PMOS mirror ran in moderate inversion.
      - blocker
      - The core pair is 32/16 µm and the oscillator leg 64/16 µm, built from 8/16 µm units, with a cascode that holds the leg's drain near node a. The op-amp pair is 80/10 µm. The leg's share of the spread fell to about 0.16 °C in the offset bench. The cause and fix are in the design failures.
-     - Offset bench (``bench/offset.sp``), which reads the leg current at -20, 27 and 125 °C in seconds. On the extracted core it gives core_offset_sigma in ``signoff/core.toml``, 20 samples at each corner. The trim bench in CI confirms it.
+     - Offset bench (``bench/offset.sp``), which reads the leg current at -20, 27 and 125 °C in seconds. On the extracted core it gives core_offset_sigma in ``signoff/core.toml``, 20 samples at each corner. The trim bench in the CI run of commit c00ceec confirms it, with a worst error after trim of 1.12, 1.85 and 1.21 °C at tt, slow and fast.
    * - V2
      - The reading at 1.08 V lay up to 0.86 °C from the one at 1.32 V at tt, and more at slow, with a loop gain of 44.6 to 61 dB.
      - major
@@ -132,7 +132,7 @@ The first CI run of the whole sensor on transistors named the cases below. Figur
      - The loop bench broke the loop with neither side loaded as in the circuit, at the middle code only, and fast sample 12 of the trim bench stalled in Q1 at code 0.
      - major
      - The loop bench opens the loop by double injection between the op-amp output and the gate line, with both sides loaded as in the circuit, at codes 0, 128 and 255, and the row takes the worst. The stall is described in the design failures.
-     - Loop bench at every corner in CI. The trim bench at the fast corner in CI.
+     - Loop bench at every corner in CI (66.6°, 71.3° and 61.4° in the CI run of commit c00ceec). In the same run all 20 fast samples of the trim bench ran to the end.
    * - V5
      - The ladder's on-resistance drift was 0.07 % of R at code 255 at the slow corner, above 0.05 %.
      - major
@@ -142,7 +142,7 @@ The first CI run of the whole sensor on transistors named the cases below. Figur
      - CI took 53.5 minutes and 17667 CPU-s, and single runs took about 22 minutes.
      - major
      - Each trim measurement counts two periods after the first, within 0.0036 % of a run ten times longer (``make trim-measurement``). The top bench runs one discarded window at 16 times the clock rate and one counted window. The configurations run side by side.
-     - ``scripts/bench_cpu.py`` at the end of ``make check`` (CI). The figures of the CI run are in the README.
+     - ``scripts/bench_cpu.py`` at the end of ``make check``. The CI run of commit c00ceec took 31.9 minutes and 11014 CPU-s, with a longest run of 663 CPU-s (top bench, fast corner). The time and the longest run miss their limits and stand in ``signoff/pending`` as ci_time.
    * - V7
      - The resistor is rppd alone while the specification names rppd in series with rsil, and the reason stood only in the plan.
      - minor
@@ -157,7 +157,7 @@ The first CI run of the whole sensor on transistors named the cases below. Figur
      - ``make sim`` simulated the whole top for two windows, about 21 minutes on one core, and printed nothing while it ran.
      - minor
      - ``make sim`` simulates four periods of the whole circuit at 27 °C and prints the frequency, the count and the temperature. It took 8.2 s.
-     - ``make sim``. The two-window count through the counter stays in the top bench of CI.
+     - ``make sim``. The count through the counter, over one discarded and one counted window, stays in the top bench of CI.
 
 Review of the plan for the drawn core, the model and the logic
 --------------------------------------------------------------
@@ -180,9 +180,9 @@ Review of the plan for the drawn core, the model and the logic
      - The core's offset row ran at tt only, and a printed magnitude reads low.
      - major
      - The offset bench prints the signed v(a) - v(b) of the closed loop, and core_offset_sigma runs 20 samples at each corner on the extracted core.
-     - ``signoff/core.toml`` in CI.
+     - ``signoff/core.toml`` in CI. The CI run of commit c00ceec gives 0.274, 0.272 and 0.279 mV at tt, slow and fast.
    * - W5
      - CI's time is set by the longest single run, not only by total CPU.
      - major
      - The top bench has one discarded and one counted window, and the configurations run side by side. The longest single runs are the top and startup benches.
-     - ``scripts/bench_cpu.py`` in CI, which prints each bench's CPU time and its longest run.
+     - ``scripts/bench_cpu.py`` in CI, which prints each bench's CPU time and its longest run. In the CI run of commit c00ceec the top and startup runs started only after the 60 trim samples, since signoff starts runs in the order of the specification's rows, and the run took 31.9 minutes (case V6).

@@ -22,11 +22,21 @@ The PTAT core (array, trimmed resistor with its switches, op-amp with its Miller
 
 ## Results
 
-The table gives every row of the specification that is built, from the CI run of commit @@COMMIT@@ (`.ci/run` on a clean clone). In that run ptat_core is extracted from its layout, and the oscillator, buffer and counter are schematics with estimated wire loads. A row with samples gives the worst of its 20 mismatch samples at each corner. You find every figure in `build/signoff/*/report.json` and each run's log under `build/signoff/*/spec` after `make check`.
+The table gives every row of the specification that is built, from the CI run of commit c00ceec (`.ci/run` on a clean clone). In that run ptat_core is extracted from its layout, and the oscillator, buffer and counter are schematics with estimated wire loads. A row with samples gives the worst of its 20 mismatch samples at each corner. signoff labels the sensor's rows "schematic", since the oscillator, buffer and counter have no layout, while their ptat_core is the extracted one (the trim bench prints `netlist_extracted = 1` in every sample). core_offset_sigma runs on ptat_core alone, extracted. You find every figure in `build/signoff/*/report.json` and each run's log under `build/signoff/*/spec` after `make check`.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-@@RESULTS@@
+| error_after_trim, worst of 20 samples | at most 2.5 °C | 1.12 °C | 1.85 °C | 1.21 °C |
+| error_after_trim_stretch, the same figure | stretch goal, at most 1.5 °C | met | not met (1 of 20) | met |
+| cold_start_yield, 20 samples | at least 0.95 | | 1.0 (20 of 20) | |
+| supply_shift, 1.08 against 1.32 V at 27 °C | at most 1 °C | 0.13 °C | 0.42 °C | 0.00 °C |
+| ramp_settling, 40 µs after a 10 µs ramp | at most 1 % | 0.0032 % | 0.0038 % | 0.0030 % |
+| loop_phase_margin, worst of codes 0, 128, 255 | at least 50° | 66.6° | 71.3° | 61.4° |
+| supply_current | at most 40 µA | 35.2 µA | | |
+| count_centre, middle code | 490 to 510 counts | 502 | | |
+| count_agreement | at most 1 count | 0 | 0 | 0 |
+| core_offset_sigma, signed v(a) - v(b), 20 samples | at most 0.35 mV | 0.274 mV | 0.272 mV | 0.279 mV |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | |
 
 Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`.
 
@@ -39,7 +49,7 @@ The plan holds the error after trim at 125 °C to lines of a budget. The table p
 | op-amp offset, sigma over 20 samples | 0.25 mV (0.65 °C as the worst of 20) | 0.274, 0.272 and 0.279 mV at tt, slow and fast | core_offset_sigma in the CI run, extracted core |
 | comparator and latch delay, change between corners | 0.47 °C (0.15 ns) | +0.23 °C (+0.15 ns) at slow and -0.05 °C (-0.21 ns) at fast, against tt | `make comparator-mismatch`, 20 samples a corner, extracted core |
 | comparator and latch delay, mismatch | not budgeted | sigma 0.25, 0.26 and 0.28 °C at tt, slow and fast | the same run |
-| each supply end, against 1.2 V at 27 °C | 0.3 °C | @@SUPPLYEND@@ | supply bench in the CI run, code 128, extracted core |
+| each supply end, against 1.2 V at 27 °C | 0.3 °C | low end +0.11, +0.41 and +0.02 °C, high end -0.01, -0.01 and +0.02 °C at tt, slow and fast | supply bench in the CI run, code 128, extracted core |
 | trim switches, drift of R between 27 °C and the corner | 0.05 % (0.2 °C) | 0.011 % at slow, 0.030 % at fast | `signoff sim signoff/thermo.toml ladder --corner CORNER`, extracted core |
 | rppd coefficient between corners | 0.1 °C | 3.4 ppm/K between slow and tt, about 0.13 °C | `python3 scripts/run_deck.py bench/resistors.sp --corner CORNER` |
 | fixed conversion against its own table | not budgeted | 0.117 K at 100 °C | `python3 scripts/fit_conversion.py` |
@@ -47,7 +57,7 @@ The plan holds the error after trim at 125 °C to lines of a budget. The table p
 
 ## Layout
 
-The drawn core takes @@AREA@@ µm² (the CI run's ptat_core.area_um2). The kit's DRC deck finds no error, LVS matches the schematic, and `make rules` measures the latch-up (LU.b) and wide-metal spacing rules that the kit's deck leaves out. `scripts/plot_layout.py` draws the picture below from `build/layout/ptat_core.gds`.
+The drawn core takes 78614 µm² (the CI run's ptat_core.area_um2). The kit's DRC deck finds no error, LVS matches the schematic, and `make rules` measures the latch-up (LU.b) and wide-metal spacing rules that the kit's deck leaves out. `scripts/plot_layout.py` draws the picture below from `build/layout/ptat_core.gds`.
 
 ![ptat_core layout](doc/ptat_core_layout.png)
 
@@ -66,13 +76,31 @@ The fixed conversion removes rppd's coefficient together with the typical compar
 
 ## Crossings
 
-`make crossings` runs the loop, startup and supply benches at the slow process at 125 °C and the fast process at -20 °C, at both supply ends, outside CI. Its last run gave the figures below, on the extracted core.
+`make crossings` runs the loop, startup and supply benches at the slow process at 125 °C and the fast process at -20 °C, at both supply ends, outside CI. Its run on commit c00ceec's cells gave the figures below, on the extracted core, and all 10 runs gave figures.
 
-@@CROSSINGS@@
+| crossing | loop margin, 1.08 / 1.32 V | settling at 40 µs, 1.08 / 1.32 V | supply shift (low end, high end against 1.2 V) |
+|---|---|---|---|
+| slow process, 125 °C | 73.0° / 72.8° | 0.00041 % / 0.0031 % | 0.59 °C (+0.51, -0.08 °C) |
+| fast process, -20 °C | 60.1° / 59.0° | 0.0026 % / 0.00054 % | 0.07 °C (-0.02, +0.04 °C) |
+
+Every row's limit holds at both crossings. The low supply end at the slow process reads 0.51 °C high, like the slow corner at 27 °C.
 
 ## CI time
 
-@@CITIME@@
+The CI run of commit c00ceec took 1912 s (31.9 minutes) on 8 cores, above the 30 minutes that CI aims at, and 11014 CPU-s in its benches. `scripts/bench_cpu.py` printed the table below at the end of `make check`.
+
+| configuration | bench | runs | CPU-s |
+|---|---|---|---|
+| thermo | trim | 60 | 7269.7 |
+| thermo | top | 3 | 1700.1 |
+| thermo | startup | 3 | 1565.2 |
+| thermo | supply | 3 | 123.8 |
+| thermo | loop | 3 | 37.9 |
+| thermo | current | 1 | 29.7 |
+| thermo | logic | 1 | 2.7 |
+| core | offset | 60 | 284.9 |
+
+The longest run was the top bench at the fast corner, 663 CPU-s, above 10 minutes. signoff starts the runs in the order of the specification's rows, so the top and startup runs start after the 60 trim samples. Both misses stand in `signoff/pending` as ci_time.
 
 ## Tools
 

@@ -56,7 +56,7 @@ The plan assumed a comparator delay of 1.4 ns. The comparator bench at the typic
 
 ## Error after trim missed with mismatch
 
-This failure is not fixed yet. In the trim bench (`signoff sim signoff/thermo.toml trim`, two samples at each corner) the worst error after trim was 3.08 °C at the typical corner and 3.68 °C at the fast corner, against the limit of 2.5 °C. The failing samples read high at 125 °C and low at -20 °C, which is the shape of a constant voltage added to ΔVBE, of about 2 mV. The op-amp is not the cause. The loop deck, run by hand with the kit's mismatch libraries at seeds 1 to 4 at the typical corner, gave an offset of 0.23 to 0.59 mV. The trim bench, run by hand at seeds 1 and 2 with mismatch in only one device group (MOS, HBT, or resistor and capacitor), stayed within 0.9 °C in each run. Since removing a group also changes the draws of the others, these runs don't yet single out a device. The likely source is the PMOS mirror. Its units of 2/4 µm run near weak inversion, where a threshold mismatch gives a current error that falls as 1/T. Between the core legs that error is a constant voltage across the resistor, and in the oscillator leg it is a gain error that the one-point trim can't remove. Larger mirror units, and a current ratio between the core legs that raises ΔVBE, are the fixes to try when the corners and mismatch are closed.
+In the trim bench (`signoff sim signoff/thermo.toml trim`, two samples at each corner) the worst error after trim was 3.08 °C at the typical corner and 3.68 °C at the fast corner, against the limit of 2.5 °C. The failing samples read high at 125 °C and low at -20 °C, the shape of a constant voltage added to ΔVBE. The source was the PMOS mirror, whose 2/4 µm units ran near weak inversion (see "Oscillator-leg ratio drifted with the mirror's mismatch"). After the mirror rework, the drawn core and a conversion fitted on the extracted core, the CI run of commit c00ceec gives a worst error of 1.12, 1.85 and 1.21 °C at tt, slow and fast over 20 samples each. The stretch goal of 1.5 °C is missed by one slow sample, mostly through the low supply end at the slow corner.
 
 ## Trim bench lost its operating point at the slow corner
 
@@ -111,4 +111,8 @@ Each deck now sets its start values from the run's own temperature (`alterparam 
 ## Low supply end at the slow corner
 
 This failure is not fixed yet. The supply bench on the extracted core at the slow corner reads 0.41 °C high at 1.08 V against 1.2 V at 27 °C and code 128, and 0.55 °C high at -20 °C and code 225, where a slow part trims. The plan allows 0.3 °C for each supply end. The loop offset is 0.050 mV at 1.08 V and 0.044 mV at 1.32 V in the same run, so the loop is not the cause. The ladder switches' on-resistance moves R by at most 0.03 % between the ends, about 0.1 °C. The rest lies in the oscillator and its leg, and is not found yet. The locked supply_shift row (1 °C between 1.08 and 1.32 V) holds at every corner.
+
+## CI above 30 minutes
+
+This failure is not fixed yet. The CI run of commit c00ceec took 1912 s (31.9 minutes) on 8 cores, against 30 minutes, and 11014 CPU-s, within 12000. Its longest run, the top bench at the fast corner, took 663 CPU-s, against 600. signoff starts the runs in the order of the specification's rows, so the 60 trim samples (7270 CPU-s) run first, and the top and startup runs, about 550 CPU-s each, follow on six of the eight cores. Three attempts shortened the long runs. The top bench went from two counted windows to one discarded and one counted window. Its discarded window now runs at 16 times the clock rate, which took the top bench at the typical corner from 698 to about 500 CPU-s. A largest step of 0.5 ns stalled the startup bench (see "Sharper oscillator edges stalled the bipolar transient"), and the KLU solver gave 580 CPU-s against 600 CPU-s for the top bench at the fast corner, run side by side. The rest of the top bench's time goes to the device models at steps of 0.2 ns over the counted window of 20.8 µs, which the specification fixes.
 
