@@ -87,20 +87,20 @@ Every row's limit holds at both crossings. The low supply end at the slow proces
 
 ## CI time
 
-The CI run of commit c00ceec took 1912 s (31.9 minutes) on 8 cores, above the 30 minutes that CI aims at, and 11014 CPU-s in its benches. `scripts/bench_cpu.py` printed the table below at the end of `make check`.
+Two CI runs on clean clones ran the same benches on the same cells. The run of commit c00ceec took 1912 s (31.9 minutes) on 8 cores, and the run of commit 64f0d3e, which changed only documents, a comment in a cell and the pending list, took 1693 s (28.2 minutes). CI aims at 30 minutes, so the margin is smaller than the spread between runs. `scripts/bench_cpu.py` printed the table below at the end of `make check` in the run of 64f0d3e.
 
 | configuration | bench | runs | CPU-s |
 |---|---|---|---|
-| thermo | trim | 60 | 7269.7 |
-| thermo | top | 3 | 1700.1 |
-| thermo | startup | 3 | 1565.2 |
-| thermo | supply | 3 | 123.8 |
-| thermo | loop | 3 | 37.9 |
-| thermo | current | 1 | 29.7 |
-| thermo | logic | 1 | 2.7 |
-| core | offset | 60 | 284.9 |
+| thermo | trim | 60 | 7029.7 |
+| thermo | top | 3 | 1518.1 |
+| thermo | startup | 3 | 1432.1 |
+| thermo | supply | 3 | 126.8 |
+| thermo | loop | 3 | 37.3 |
+| thermo | current | 1 | 27.1 |
+| thermo | logic | 1 | 3.0 |
+| core | offset | 60 | 289.8 |
 
-The longest run was the top bench at the fast corner, 663 CPU-s, above 10 minutes. signoff starts the runs in the order of the specification's rows, so the top and startup runs start after the 60 trim samples. Both misses stand in `signoff/pending` as ci_time.
+The benches used 10464 CPU-s, and the longest run was the top bench at the fast corner, 593 CPU-s (663 CPU-s in the run of c00ceec). signoff starts the runs in the order of the specification's rows, so the top and startup runs start after the 60 trim samples and set the end. `signoff/pending` keeps this as ci_time.
 
 ## Tools
 
