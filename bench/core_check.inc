@@ -6,12 +6,9 @@ BKELVIN kelvin 0 V=temper+273.15
 * start values for the loop and the oscillator
 * The oscillator has no DC operating point of its own, so its latch and ramps are
 * held by .ic while ngspice solves the first transient's starting point.
-* The core nodes follow the temperature. A deck sets celsius from $temp and resets
-* before its first analysis, since a guess 60 mV from node a lost the operating point of
-* the extracted core at the slow corner.
-.param celsius=27
-.nodeset v(xtop.pgate)={vdd-0.52} v(xtop.xcore.a)={0.688-0.00125*(celsius-27)}
-+ v(xtop.xcore.b)={0.688-0.00125*(celsius-27)} v(xtop.xcore.e24)={0.0837*(celsius+273.15)/300.15}
+.include start_values.inc
+.nodeset v(xtop.pgate)={vdd-0.52} v(xtop.xcore.a)={core_guess} v(xtop.xcore.b)={core_guess}
++ v(xtop.xcore.e24)={e24_guess}
 + v(xtop.ibias)=0.45 v(xtop.rdy)={vdd}
 .param start_q={vdd} start_qb=0 start_ramp1=0 start_ramp2=0
 .ic v(xtop.xosc.q)={start_q} v(xtop.xosc.qb)={start_qb} v(xtop.xosc.ramp1)={start_ramp1} v(xtop.xosc.ramp2)={start_ramp2}

@@ -84,15 +84,12 @@ IINJECT 0 pgate dc 0 ac 0
 * absolute temperature as a node voltage, since a behavioural source follows temper
 BKELVIN kelvin 0 V=temper+273.15
 
-* 1 TOhm shunt on every node
-* It gives the start-up's high-impedance nodes a DC path. Without it, gmin stepping folded
-* near 35 nS and this deck lost its operating point at code 255 at the slow corner.
-.option rshunt=1e12
+.include node_shunt.inc
 
 * start values for the loop, following the temperature
-.param celsius=27
-.nodeset v(pgate)={vdd-0.52} v(amp_out)={vdd-0.52} v(xcore.a)={0.688-0.00125*(celsius-27)}
-+ v(xcore.b)={0.688-0.00125*(celsius-27)} v(xcore.e24)={0.0837*(celsius+273.15)/300.15}
+.include start_values.inc
+.nodeset v(pgate)={vdd-0.52} v(amp_out)={vdd-0.52} v(xcore.a)={core_guess} v(xcore.b)={core_guess}
++ v(xcore.e24)={e24_guess}
 + v(ibias)=0.45 v(rdy)={vdd} v(iosc)=0.25
 
 .control

@@ -30,9 +30,9 @@ XMB0 ibias ibias 0 0 sg13_lv_nmos w=4u l=2u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5
 BKELVIN kelvin 0 V=temper+273.15
 
 * start values for the loop, following the supply and the temperature
-.param celsius=27
-.nodeset v(pgate)={vdd-0.52} v(xcore.a)={0.688-0.00125*(celsius-27)} v(xcore.b)={0.688-0.00125*(celsius-27)}
-+ v(xcore.e24)={0.0837*(celsius+273.15)/300.15} v(ibias)=0.45 v(rdy)={vdd}
+.include start_values.inc
+.nodeset v(pgate)={vdd-0.52} v(xcore.a)={core_guess} v(xcore.b)={core_guess}
++ v(xcore.e24)={e24_guess} v(ibias)=0.45 v(rdy)={vdd}
 
 .control
 set num_threads=1

@@ -29,10 +29,7 @@ XTOP vdd 0 vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk_out thermo_t
 XLOAD load_out clk_out vdd 0 sg13g2_buf_1
 CWL clk_out 0 20f
 
-* 1 TOhm shunt on every node
-* It gives the start-up's high-impedance nodes a DC path. Without it, gmin stepping folded
-* near 35 nS and this deck lost its operating point at the slow corner.
-.option rshunt=1e12
+.include node_shunt.inc
 
 .control
 set num_threads=1

@@ -28,10 +28,7 @@ XLOAD load_out clk_out vdd 0 sg13g2_buf_1
 CWL clk_out 0 20f
 
 
-* 1 TOhm shunt on every node
-* It gives the start-up's high-impedance nodes a DC path. Without it, gmin stepping folded
-* near 35 nS and this deck lost its operating point at the slow corner.
-.option rshunt=1e12
+.include node_shunt.inc
 
 .control
 set num_threads=1

@@ -42,10 +42,7 @@ RRST rstn_source rstn 100
 * counter in Icarus
 .include counter_cosim.inc
 
-* 1 TOhm shunt on every node
-* It gives the start-up's high-impedance nodes a DC path. Without it, gmin stepping folded
-* near 35 nS and this deck lost its operating point at the slow corner.
-.option rshunt=1e12
+.include node_shunt.inc
 
 .control
 set num_threads=1

@@ -73,14 +73,6 @@ START_TOLERANCE = 0.01
 START_SHIFTS_V = tuple((gate, core) for core in (0.0, 0.02, -0.02, 0.04, -0.04)
                        for gate in (0.0, -0.05, 0.1, 0.05, -0.1))
 
-# Last resort for an operating point that no start value reaches
-# A 1 TOhm shunt on every node gives the start-up's high-impedance nodes a DC path. It
-# changes the frequency by under a millionth.
-SHUNT_OPTION = "option rshunt=1e12"
-
-# A measurement that stalls in the bipolar array runs once more with a smaller largest step.
-STALL_MAX_STEP = "0.1n"
-STALL_FAILURE = "Timestep too small"
 OPERATING_POINT_FAILURE = "operating point could not be simulated"
 
 # ngspice's words for a transient that did not converge, or a process that stopped
@@ -118,10 +110,11 @@ def figure(name, value):
 DECK = """Trim bench at one corner and sample
 .include "{header}"
 .include "{netlist}"
+.include "{start_values}"
 {standard_cells}{levels_above}
 
 * Every source ramps from 0 at t = 0 when ramp = 1, and is flat when ramp = 0.
-.param ramp=0 celsius=27 gateshift=0 coreshift=0 bit7=1 bit6=0 bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
+.param ramp=0 gateshift=0 coreshift=0 bit7=1 bit6=0 bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
 
 * supply through its source resistance
 VSUP supply 0 PWL(0 {{vdd*(1-ramp)}} {ramp_s} {{vdd}})
@@ -141,14 +134,11 @@ CWL clk_out 0 20f
 * absolute temperature as a node voltage
 BKELVIN kelvin 0 V=temper+273.15
 
-* start values for the loop and the oscillator
-* They follow the supply and the temperature as the typical operating point does. A fixed
-* guess at 27 C and 1.2 V let the operating point fail in some mismatch samples at the
-* slow corner at 1.08 V.
+* start values for the loop and the oscillator, following the supply and the temperature
 .nodeset v(xtop.pgate)={{(vdd-0.52+gateshift)*(1-ramp)}}
-+ v(xtop.xcore.a)={{(0.688-0.00125*(celsius-27)+coreshift)*(1-ramp)}}
-+ v(xtop.xcore.b)={{(0.688-0.00125*(celsius-27)+coreshift)*(1-ramp)}}
-+ v(xtop.xcore.e24)={{0.0837*(celsius+273.15)/300.15*(1-ramp)}}
++ v(xtop.xcore.a)={{(core_guess+coreshift)*(1-ramp)}}
++ v(xtop.xcore.b)={{(core_guess+coreshift)*(1-ramp)}}
++ v(xtop.xcore.e24)={{e24_guess*(1-ramp)}}
 + v(xtop.ibias)={{0.45*(1-ramp)}} v(xtop.rdy)={{vdd*(1-ramp)}}
 .ic v(xtop.xosc.q)={{vdd*(1-ramp)}} v(xtop.xosc.qb)=0 v(xtop.xosc.ramp1)=0 v(xtop.xosc.ramp2)=0
 .end
@@ -173,7 +163,8 @@ def write_deck(path, header, netlist, pdk_root):
     sources = "".join(TRIM_SOURCE.format(bit=bit, ramp_s=RAMP_S) for bit in reversed(range(8)))
     Path(path).write_text(DECK.format(header=header, netlist=netlist,
                                       standard_cells=standard_cells, levels_above=levels_above,
-                                      ramp_s=RAMP_S, trim_sources=sources))
+                                      ramp_s=RAMP_S, trim_sources=sources,
+                                      start_values=ROOT / "bench" / "start_values.inc"))
 
 
 def spice_lines(path, parents=()):
@@ -416,7 +407,6 @@ class Sensor:
         self.session = session
         self.folder = Path(folder)
         self.applied = {}
-        self.shunted = False
 
     def prepare(self):
         # Check that signoff's start-up file reached ngspice
@@ -453,40 +443,22 @@ class Sensor:
         # Stop ngspice from replacing a failed operating point with a transient one
         self.session.command("optran 1 1 1 0 10u 0")
 
-        # Try the next start values after a failed operating point, then the same with
-        # the node shunt
+        # Try the next start values after a failed operating point
         shifts = [(self.applied["gateshift"], self.applied["coreshift"])]
         shifts += [shift for shift in START_SHIFTS_V if shift not in shifts]
-        attempts = [(False, shift) for shift in shifts] + [(True, shift) for shift in shifts]
-        max_step = MAX_STEP
-        index = 0
-        while True:
-            shunt, shift_v = attempts[index]
+        for index, shift_v in enumerate(shifts):
+            if index:
+                progress(f"operating point failed, starting the gate line {shift_v[0]:+g} V "
+                         f"and the core nodes {shift_v[1]:+g} V from their guesses")
+                self._shift_start(shift_v)
             self.session.command("destroy all")
             try:
-                self.session.command(f"tran {TIME_STEP} {stop_s:.4e} 0 {max_step}")
+                self.session.command(f"tran {TIME_STEP} {stop_s:.4e} 0 {MAX_STEP}")
                 break
             except SpiceError as error:
-                last = index == len(attempts) - 1
-                stalled = STALL_FAILURE in str(error) and max_step == MAX_STEP \
-                    and not self.applied["ramp"] and self.session.running()
-                if stalled:
-                    progress(f"the transient stalled, running it again with a largest step "
-                             f"of {STALL_MAX_STEP}")
-                    max_step = STALL_MAX_STEP
-                    continue
-                if OPERATING_POINT_FAILURE not in str(error) or self.applied["ramp"] or last:
+                if OPERATING_POINT_FAILURE not in str(error) or self.applied["ramp"] \
+                        or index == len(shifts) - 1:
                     raise
-            index += 1
-            shunt, shift_v = attempts[index]
-            if shunt and not self.shunted:
-                progress("no start value reached the operating point, so every node gets "
-                         "a 1 TOhm shunt from now on")
-                self.session.command(SHUNT_OPTION)
-                self.shunted = True
-            progress(f"operating point failed, starting the gate line {shift_v[0]:+g} V "
-                     f"and the core nodes {shift_v[1]:+g} V from their guesses")
-            self._shift_start(shift_v)
 
         # Make sure the run is a new one that reached its end
         plot = [line.strip() for line in self.session.command("echo $curplot") if line.strip()]

@@ -120,7 +120,7 @@ You need the tools below on your PATH. `.ci/run` installs the Python packages an
 
 ## Use
 
-Run the whole sensor at the typical corner for four periods, and print its frequency, count and temperature (about 10 s):
+Run the whole sensor at the typical corner for four periods, and print its frequency, count and temperature (8.2 s in its last run on this machine):
 
 ```
 make sim

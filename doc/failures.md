@@ -68,7 +68,7 @@ In the CI run of commit 16f0ef9, the loop bench with the op-amp's inputs swapped
 
 ## Trim bench transient stalled in Q1 at the fast corner
 
-In the CI runs of commits 16f0ef9 and e3c3a2e, fast sample 12 stopped with "Timestep too small" in Q1 of the array at 27 °C and 1.08 V, 0.84 µs into the run, at code 0. It is the same bipolar stall as the one met at start-up, now in a mismatch sample with the lowest ladder code. In the CI run of commit d165da0, with the extracted core and a node shunt in every simulation, fast samples 3 and 5 stalled in the same way. Both ran to the end without the shunt (`python3 bench/trim.py` on the CI run's sample decks, with the shunt taken out of the header). A measurement that stalls now runs once more with a largest step of 0.1 ns, which is smaller, not larger, than the step that stalled.
+This failure is only avoided, not fixed. In the CI runs of commits 16f0ef9 and e3c3a2e, fast sample 12 stopped with "Timestep too small" in Q1 of the array at 27 °C and 1.08 V, 0.84 µs into the run, at code 0. It is the same bipolar stall as the one met at start-up, now in a mismatch sample with the lowest ladder code. In the CI run of commit d165da0, with the extracted core and a node shunt in every simulation, fast samples 3 and 5 stalled in the same way. Both ran to the end without the shunt (`python3 bench/trim.py` on the CI run's sample decks, with the shunt taken out of the header), so the trim bench runs without it. In the CI run of commit 64f0d3e all 60 samples ran to the end. The stall itself, in the kit's VBIC model of the array, is not mended, and a mismatch sample outside CI can still meet it.
 
 ## Oscillator-leg ratio drifted with the mirror's mismatch
 
@@ -106,7 +106,7 @@ The Miller capacitor of 78 × 78 µm (6084 µm²) is larger than one MIM device 
 
 On the extracted core, the supply, loop and startup benches at the slow corner stopped with "The operating point could not be simulated successfully". The shared start values held nodes a and b at 0.7 V at every temperature, while node a sits at 0.750 V at -20 °C. Direct Newton iteration met a NaN even from near-exact start values, gmin stepping folded back near 35 nS, where the start-up's high-impedance nodes switch state, and source stepping then succeeded or failed with small changes of the circuit.
 
-Each deck now sets its start values from the run's own temperature (`alterparam celsius=$temp` before the first analysis). The supply, loop, startup and top benches also put a 1 TΩ shunt on every node (`.option rshunt=1e12`), since without it the loop bench at code 255, the startup bench and the top bench still lost their operating points at the slow corner. With the shunt the loop bench gave 71.29° at the slow corner, and 71.01° with a 10 GΩ shunt, so a shunt of 1 TΩ moves the margin by far less than 0.3°. The shunt is not global. In the CI run of commit d165da0, which had it in every simulation, the current bench at tt and slow sample 11 of the offset bench lost their operating points, which they reach without it. The trim bench tries 25 start values for the gate line and the core nodes in turn, and then the same 25 with the shunt, whose current of at most about 1 pA is under a millionth of the ramp's charging current of about 3 µA. Convergence of the extracted core still depends on its start values, so a mismatch run outside CI can meet the same failure. In `make comparator-mismatch`, 6 of 60 runs did.
+Each deck now sets its start values from the run's own temperature (`alterparam celsius=$temp` before the first analysis). The supply, loop, startup and top benches also put a 1 TΩ shunt on every node (`.option rshunt=1e12`), since without it the loop bench at code 255, the startup bench and the top bench still lost their operating points at the slow corner. With the shunt the loop bench gave 71.29° at the slow corner, and 71.01° with a 10 GΩ shunt, so a shunt of 1 TΩ moves the margin by far less than 0.3°. The shunt is not global. In the CI run of commit d165da0, which had it in every simulation, the current bench at tt and slow sample 11 of the offset bench lost their operating points, which they reach without it. The shunt's current, at most about 1 pA, is under a millionth of the ramp's charging current of about 3 µA. The start values live in `bench/start_values.inc`, which the decks and the trim bench include, and the shunt in `bench/node_shunt.inc`, which only those four decks include. The trim bench tries up to 25 start values for the gate line and the core nodes in turn. In the CI run of commit 64f0d3e, 10 of its 60 samples needed a second, third or fourth start value, and none needed more. Convergence of the extracted core still depends on its start values, so a mismatch run outside CI can meet the same failure. In `make comparator-mismatch`, 6 of 60 runs did.
 
 ## Low supply end at the slow corner
 
@@ -115,4 +115,8 @@ This failure is not fixed yet. The supply bench on the extracted core at the slo
 ## CI above 30 minutes
 
 This failure is only partly fixed. The CI run of commit c00ceec took 1912 s (31.9 minutes) on 8 cores, against 30 minutes, and 11014 CPU-s, within 12000. Its longest run, the top bench at the fast corner, took 663 CPU-s, against 600. The run of commit 64f0d3e, on the same benches, took 1693 s (28.2 minutes) with a longest run of 593 CPU-s, so both limits hold only by less than the spread between runs. signoff starts the runs in the order of the specification's rows, so the 60 trim samples (7270 CPU-s) run first, and the top and startup runs, about 550 CPU-s each, follow on six of the eight cores. Three attempts shortened the long runs. The top bench went from two counted windows to one discarded and one counted window. Its discarded window now runs at 16 times the clock rate, which took the top bench at the typical corner from 698 to about 500 CPU-s. A largest step of 0.5 ns stalled the startup bench (see "Sharper oscillator edges stalled the bipolar transient"), and the KLU solver gave 580 CPU-s against 600 CPU-s for the top bench at the fast corner, run side by side. The rest of the top bench's time goes to the device models at steps of 0.2 ns over the counted window of 20.8 µs, which the specification fixes.
+
+## Conversion misses its own table at 100 °C
+
+This failure is not fixed yet. The conversion refitted on the extracted core (`make conversion`) misses its own table by 0.117 K at 100 °C, against the 0.1 K of its pytest case. Between 100 and 125 °C the frequency rises faster than a parabola, by about 0.03 %, which the fixed second-order conversion of the plan can't follow. The miss is small against the error budget, and the pytest case stays in as an expected failure that is listed in `signoff/pending`.
 
