@@ -102,7 +102,7 @@ Cases of the second review
 Cases from the first transistor-level CI run
 --------------------------------------------
 
-The first CI run of the whole sensor on transistors named the cases below. Figures from CI come from the CI run of commit c00ceec, whose ``build/signoff/*/report.json`` gives every value.
+The first CI run of the whole sensor on transistors named the cases below. Figures from CI come from the CI runs of commits c00ceec and 79c2447, which gave the same figures, and whose ``build/signoff/*/report.json`` gives every value.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +142,7 @@ The first CI run of the whole sensor on transistors named the cases below. Figur
      - CI took 53.5 minutes and 17667 CPU-s, and single runs took about 22 minutes.
      - major
      - Each trim measurement counts two periods after the first, within 0.0036 % of a run ten times longer (``make trim-measurement``). The top bench runs one discarded window at 16 times the clock rate and one counted window. The configurations run side by side.
-     - ``scripts/bench_cpu.py`` at the end of ``make check``. The CI run of commit c00ceec took 31.9 minutes and 11014 CPU-s, with a longest run of 663 CPU-s (top bench, fast corner). The run of commit 64f0d3e, on the same benches, took 28.2 minutes and 10464 CPU-s, with a longest run of 593 CPU-s. The margin is smaller than the spread between runs, so ``signoff/pending`` keeps it as ci_time.
+     - ``scripts/bench_cpu.py`` at the end of ``make check``. The CI run of commit c00ceec took 31.9 minutes and 11014 CPU-s, with a longest run of 663 CPU-s (top bench, fast corner). The runs of commits 64f0d3e and 79c2447, on the same benches, took 28.2 and 28.7 minutes, with longest runs of 593 and 615 CPU-s. The single run misses 600 CPU-s in two of the three runs, so ``signoff/pending`` keeps it as ci_time.
    * - V7
      - The resistor is rppd alone while the specification names rppd in series with rsil, and the reason stood only in the plan.
      - minor
@@ -185,4 +185,4 @@ Review of the plan for the drawn core, the model and the logic
      - CI's time is set by the longest single run, not only by total CPU.
      - major
      - The top bench has one discarded and one counted window, and the configurations run side by side. The longest single runs are the top and startup benches.
-     - ``scripts/bench_cpu.py`` in CI, which prints each bench's CPU time and its longest run. In the CI run of commit c00ceec the top and startup runs started only after the 60 trim samples, since signoff starts runs in the order of the specification's rows, and the runs took 31.9 and 28.2 minutes (case V6).
+     - ``scripts/bench_cpu.py`` in CI, which prints each bench's CPU time and its longest run. In the CI run of commit c00ceec the top and startup runs started only after the 60 trim samples, since signoff starts runs in the order of the specification's rows, and the runs took 31.9, 28.2 and 28.7 minutes (case V6).

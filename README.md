@@ -22,7 +22,7 @@ The PTAT core (array, trimmed resistor with its switches, op-amp with its Miller
 
 ## Results
 
-The table gives every row of the specification that is built, from the CI run of commit c00ceec (`.ci/run` on a clean clone). In that run ptat_core is extracted from its layout, and the oscillator, buffer and counter are schematics with estimated wire loads. A row with samples gives the worst of its 20 mismatch samples at each corner. signoff labels the sensor's rows "schematic", since the oscillator, buffer and counter have no layout, while their ptat_core is the extracted one (the trim bench prints `netlist_extracted = 1` in every sample). core_offset_sigma runs on ptat_core alone, extracted. You find every figure in `build/signoff/*/report.json` and each run's log under `build/signoff/*/spec` after `make check`.
+The table gives every row of the specification that is built, from the CI run of commit 79c2447 (`.ci/run` on a clean clone), whose figures equal those of the runs of c00ceec and 64f0d3e. In that run ptat_core is extracted from its layout, and the oscillator, buffer and counter are schematics with estimated wire loads. A row with samples gives the worst of its 20 mismatch samples at each corner. signoff labels the sensor's rows "schematic", since the oscillator, buffer and counter have no layout, while their ptat_core is the extracted one (the trim bench prints `netlist_extracted = 1` in every sample). core_offset_sigma runs on ptat_core alone, extracted. You find every figure in `build/signoff/*/report.json` and each run's log under `build/signoff/*/spec` after `make check`.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -46,10 +46,10 @@ The plan holds the error after trim at 125 °C to lines of a budget. The table p
 
 | line | plan | measured | run |
 |---|---|---|---|
-| op-amp offset, sigma over 20 samples | 0.25 mV (0.65 °C as the worst of 20) | 0.274, 0.272 and 0.279 mV at tt, slow and fast | core_offset_sigma in the CI run, extracted core |
+| op-amp offset, sigma over 20 samples | 0.25 mV (0.65 °C as the worst of 20) | 0.274, 0.272 and 0.279 mV at tt, slow and fast | core_offset_sigma in the CI run of commit 79c2447, extracted core |
 | comparator and latch delay, change between corners | 0.47 °C (0.15 ns) | +0.23 °C (+0.15 ns) at slow and -0.05 °C (-0.21 ns) at fast, against tt | `make comparator-mismatch`, 20 samples a corner, extracted core |
 | comparator and latch delay, mismatch | not budgeted | sigma 0.25, 0.26 and 0.28 °C at tt, slow and fast | the same run |
-| each supply end, against 1.2 V at 27 °C | 0.3 °C | low end +0.11, +0.41 and +0.02 °C, high end -0.01, -0.01 and +0.02 °C at tt, slow and fast | supply bench in the CI run, code 128, extracted core |
+| each supply end, against 1.2 V at 27 °C | 0.3 °C | low end +0.11, +0.41 and +0.02 °C, high end -0.01, -0.01 and +0.02 °C at tt, slow and fast | supply bench in the CI run of commit 79c2447, code 128, extracted core |
 | trim switches, drift of R between 27 °C and the corner | 0.05 % (0.2 °C) | 0.011 % at slow, 0.030 % at fast | `signoff sim signoff/thermo.toml ladder --corner CORNER`, extracted core |
 | rppd coefficient between corners | 0.1 °C | 3.4 ppm/K between slow and tt, about 0.13 °C | `python3 scripts/run_deck.py bench/resistors.sp --corner CORNER` |
 | fixed conversion against its own table | not budgeted | 0.117 K at 100 °C | `python3 scripts/fit_conversion.py` |
@@ -57,7 +57,7 @@ The plan holds the error after trim at 125 °C to lines of a budget. The table p
 
 ## Layout
 
-The drawn core takes 78614 µm² (the CI run's ptat_core.area_um2). The kit's DRC deck finds no error, LVS matches the schematic, and `make rules` measures the latch-up (LU.b) and wide-metal spacing rules that the kit's deck leaves out. `scripts/plot_layout.py` draws the picture below from `build/layout/ptat_core.gds`.
+The drawn core takes 78614 µm² (ptat_core.area_um2 in the CI run of commit 79c2447). The kit's DRC deck finds no error, LVS matches the schematic, and `make rules` measures the latch-up (LU.b) and wide-metal spacing rules that the kit's deck leaves out. `scripts/plot_layout.py` draws the picture below from `build/layout/ptat_core.gds`.
 
 ![ptat_core layout](doc/ptat_core_layout.png)
 
@@ -76,7 +76,7 @@ The fixed conversion removes rppd's coefficient together with the typical compar
 
 ## Crossings
 
-`make crossings` runs the loop, startup and supply benches at the slow process at 125 °C and the fast process at -20 °C, at both supply ends, outside CI. Its run on commit c00ceec's cells gave the figures below, on the extracted core, and all 10 runs gave figures.
+`make crossings` runs the loop, startup and supply benches at the slow process at 125 °C and the fast process at -20 °C, at both supply ends, outside CI. Its run on the cells of commit c00ceec, which 79c2447 leaves unchanged, gave the figures below, on the extracted core, and all 10 runs gave figures.
 
 | crossing | loop margin, 1.08 / 1.32 V | settling at 40 µs, 1.08 / 1.32 V | supply shift (low end, high end against 1.2 V) |
 |---|---|---|---|
@@ -87,20 +87,20 @@ Every row's limit holds at both crossings. The low supply end at the slow proces
 
 ## CI time
 
-Two CI runs on clean clones ran the same benches on the same cells. The run of commit c00ceec took 1912 s (31.9 minutes) on 8 cores, and the run of commit 64f0d3e, which changed only documents, a comment in a cell and the pending list, took 1693 s (28.2 minutes). CI aims at 30 minutes, so the margin is smaller than the spread between runs. `scripts/bench_cpu.py` printed the table below at the end of `make check` in the run of 64f0d3e.
+Three CI runs on clean clones ran the same benches on the same cells. The run of commit c00ceec took 1912 s (31.9 minutes) on 8 cores, the run of commit 64f0d3e took 1693 s (28.2 minutes), and the run of commit 79c2447, which moved the start values and the node shunt into two shared files, took 1720 s (28.7 minutes). CI aims at 30 minutes, so the margin is smaller than the spread between runs. `scripts/bench_cpu.py` printed the table below at the end of `make check` in the run of 79c2447.
 
 | configuration | bench | runs | CPU-s |
 |---|---|---|---|
-| thermo | trim | 60 | 7029.7 |
-| thermo | top | 3 | 1518.1 |
-| thermo | startup | 3 | 1432.1 |
-| thermo | supply | 3 | 126.8 |
-| thermo | loop | 3 | 37.3 |
-| thermo | current | 1 | 27.1 |
+| thermo | trim | 60 | 7120.1 |
+| thermo | top | 3 | 1544.1 |
+| thermo | startup | 3 | 1431.8 |
+| thermo | supply | 3 | 131.7 |
+| thermo | loop | 3 | 39.0 |
+| thermo | current | 1 | 30.6 |
 | thermo | logic | 1 | 3.0 |
-| core | offset | 60 | 289.8 |
+| core | offset | 60 | 265.8 |
 
-The benches used 10464 CPU-s, and the longest run was the top bench at the fast corner, 593 CPU-s (663 CPU-s in the run of c00ceec). signoff starts the runs in the order of the specification's rows, so the top and startup runs start after the 60 trim samples and set the end. `signoff/pending` keeps this as ci_time.
+The benches used 10566 CPU-s. The longest run was the top bench at the fast corner, 615 CPU-s, above 10 minutes (593 and 663 CPU-s in the two earlier runs). signoff starts the runs in the order of the specification's rows, so the top and startup runs start after the 60 trim samples and set the end. `signoff/pending` keeps this as ci_time.
 
 ## Tools
 

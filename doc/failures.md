@@ -114,7 +114,7 @@ This failure is not fixed yet. The supply bench on the extracted core at the slo
 
 ## CI above 30 minutes
 
-This failure is only partly fixed. The CI run of commit c00ceec took 1912 s (31.9 minutes) on 8 cores, against 30 minutes, and 11014 CPU-s, within 12000. Its longest run, the top bench at the fast corner, took 663 CPU-s, against 600. The run of commit 64f0d3e, on the same benches, took 1693 s (28.2 minutes) with a longest run of 593 CPU-s, so both limits hold only by less than the spread between runs. signoff starts the runs in the order of the specification's rows, so the 60 trim samples (7270 CPU-s) run first, and the top and startup runs, about 550 CPU-s each, follow on six of the eight cores. Three attempts shortened the long runs. The top bench went from two counted windows to one discarded and one counted window. Its discarded window now runs at 16 times the clock rate, which took the top bench at the typical corner from 698 to about 500 CPU-s. A largest step of 0.5 ns stalled the startup bench (see "Sharper oscillator edges stalled the bipolar transient"), and the KLU solver gave 580 CPU-s against 600 CPU-s for the top bench at the fast corner, run side by side. The rest of the top bench's time goes to the device models at steps of 0.2 ns over the counted window of 20.8 µs, which the specification fixes.
+This failure is only partly fixed. The CI run of commit c00ceec took 1912 s (31.9 minutes) on 8 cores, against 30 minutes, and 11014 CPU-s, within 12000. Its longest run, the top bench at the fast corner, took 663 CPU-s, against 600. The run of commit 64f0d3e, on the same benches, took 1693 s (28.2 minutes) with a longest run of 593 CPU-s, and the run of commit 79c2447 took 1720 s (28.7 minutes) with a longest run of 615 CPU-s. The 30 minutes now hold by less than the spread between runs, and the single run still misses 600 CPU-s. signoff starts the runs in the order of the specification's rows, so the 60 trim samples (7270 CPU-s) run first, and the top and startup runs, about 550 CPU-s each, follow on six of the eight cores. Three attempts shortened the long runs. The top bench went from two counted windows to one discarded and one counted window. Its discarded window now runs at 16 times the clock rate, which took the top bench at the typical corner from 698 to about 500 CPU-s. A largest step of 0.5 ns stalled the startup bench (see "Sharper oscillator edges stalled the bipolar transient"), and the KLU solver gave 580 CPU-s against 600 CPU-s for the top bench at the fast corner, run side by side. The rest of the top bench's time goes to the device models at steps of 0.2 ns over the counted window of 20.8 µs, which the specification fixes.
 
 ## Conversion misses its own table at 100 °C
 
