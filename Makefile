@@ -96,3 +96,16 @@ comparator-mismatch:
 	  signoff sim bench/comparator_mismatch.toml comparator --corner $$corner -j 4 \
 	    --out build/comparator_mismatch/$$corner || exit 1; \
 	done
+
+.PHONY: model plots
+
+# Run the model bench at one corner (CORNER=tt by default)
+CORNER ?= tt
+model:
+	cd $(ROOT) && signoff sim signoff/thermo.toml model --corner $(CORNER) --out build/model/$(CORNER)
+
+# Draw the datasheet's plots from a CI run's build folder, named by RUN
+# The plots need matplotlib, which CI does not install.
+RUN ?= local run
+plots:
+	cd $(ROOT) && python3 scripts/plot_datasheet.py $(BUILD) "$(RUN)"

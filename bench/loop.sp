@@ -149,6 +149,7 @@ foreach code 0 128 255
     let gain = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
     let gain_db = vdb(gain)
     let gain_phase = 180/pi*cph(gain)
+    wrdata loop_gain_code$code gain_db gain_phase
 
     * refuse positive feedback
     * The operating point of a loop with positive feedback still converges, to its

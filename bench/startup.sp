@@ -78,6 +78,7 @@ alterparam start_ramp1=0
 alterparam start_ramp2=0
 reset
 tran 0.1n 40.3u 0 0.2n
+wrdata startup_clock.txt v(clk_out)
 let start = -1
 let stop = -1
 meas tran start when v(clk_out)={vdd/2} rise=1 td=39.35u

@@ -52,7 +52,9 @@ save v(osc) v(sysclk) v(valid) v(count10) v(count9) v(count8) v(count7) v(count6
 * one analysis only, since the Icarus image can't be run twice
 * The counter discards the window that ends 258 sysclk rises after reset, and loads
 * the next one at rise 514 (22.516 us). The run ends after that valid pulse.
-tran 0.1n 22.7u 0 0.2n
+* Steps of at most 0.3 ns keep the fast corner under 10 minutes. The same steps stalled the
+* startup bench's bipolar models at the fast corner, so that bench keeps 0.2 ns.
+tran 0.1n 22.7u 0 0.3n
 set wr_singlescale
 set wr_vecnames
 wrdata top_counter.txt v(osc) v(sysclk) v(valid) v(count10) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)

@@ -11,7 +11,11 @@ module thermo_counter #(
     input  logic        sys_clk,
     input  logic        rst_n,
     output logic [10:0] count,
-    output logic        valid
+    output logic        valid,
+    // Discard request and Gray buses for the test logic
+    input  logic        discard,
+    output logic [19:0] rise_gray,
+    output logic [19:0] fall_gray
 );
 
   localparam int unsigned WIDTH = 20;
@@ -56,7 +60,6 @@ module thermo_counter #(
   // Count rising edges
   // The Gray code has its own register, so the synchronizers never see a decoder glitch.
   logic [WIDTH-1:0] rise_binary;
-  logic [WIDTH-1:0] rise_gray;
 
   always_ff @(posedge osc_clk or negedge rise_reset_n) begin
     if (!rise_reset_n) begin
@@ -70,7 +73,6 @@ module thermo_counter #(
 
   // Count falling edges
   logic [WIDTH-1:0] fall_binary;
-  logic [WIDTH-1:0] fall_gray;
 
   always_ff @(negedge osc_clk or negedge fall_reset_n) begin
     if (!fall_reset_n) begin
@@ -128,7 +130,18 @@ module thermo_counter #(
     window_sum = {1'b0, rise_delta} + {1'b0, fall_delta};
   end
 
-  // Load the count, discarding the first window
+  // Delay the discard request
+  // The buses reach the window logic two cycles late, so a load that lands in the last
+  // cycle of a window falls into the next window's count, and the delay discards that one.
+  logic discard_delay;
+  logic window_dirty;
+
+  always_ff @(posedge sys_clk or negedge sys_reset_n) begin
+    if (!sys_reset_n) discard_delay <= 1'b1;
+    else discard_delay <= discard;
+  end
+
+  // Load the count, discarding the first window and any marked one
   logic primed;
 
   always_ff @(posedge sys_clk or negedge sys_reset_n) begin
@@ -136,6 +149,7 @@ module thermo_counter #(
       rise_capture <= '0;
       fall_capture <= '0;
       primed       <= 1'b0;
+      window_dirty <= 1'b0;
       count        <= '0;
       valid        <= 1'b0;
     end else begin
@@ -144,10 +158,13 @@ module thermo_counter #(
         rise_capture <= rise_now;
         fall_capture <= fall_now;
         primed       <= 1'b1;
-        if (primed) begin
+        window_dirty <= 1'b0;
+        if (primed && !window_dirty && !discard_delay) begin
           count <= (window_sum > {10'd0, COUNT_MAX}) ? COUNT_MAX : window_sum[10:0];
           valid <= 1'b1;
         end
+      end else if (discard_delay) begin
+        window_dirty <= 1'b1;
       end
     end
   end

@@ -141,3 +141,52 @@ def test_bad_arguments_fail():
         measure_frequency(time, voltage, 0.5, minimum_periods=0)
     with pytest.raises(ValueError):
         measure_frequency(time, ["a"] * 6, 0.5)
+
+
+GOOD_TIME = np.arange(6) * 1e-9
+GOOD_VOLTAGE = np.array([0, 1, 0, 1, 0, 1.0])
+
+
+@pytest.mark.parametrize("time, voltage, message", [
+    ([], [], "empty"),
+    (GOOD_TIME, [], "empty"),
+    (GOOD_TIME[:5], GOOD_VOLTAGE, "samples"),
+    (GOOD_TIME, np.r_[GOOD_VOLTAGE, 0.0], "samples"),
+    (np.r_[GOOD_TIME[:5], np.nan], GOOD_VOLTAGE, "time contains NaN"),
+    (np.r_[GOOD_TIME[:5], np.inf], GOOD_VOLTAGE, "time contains NaN"),
+    (np.r_[-np.inf, GOOD_TIME[1:]], GOOD_VOLTAGE, "time contains NaN"),
+    (GOOD_TIME, np.r_[GOOD_VOLTAGE[:5], -np.inf], "voltage contains NaN"),
+    (GOOD_TIME[::-1], GOOD_VOLTAGE, "increase strictly"),
+    (np.zeros(6), GOOD_VOLTAGE, "increase strictly"),
+    (GOOD_TIME.reshape(2, 3), GOOD_VOLTAGE, "one-dimensional"),
+    (None, GOOD_VOLTAGE, "one-dimensional"),
+])
+@pytest.mark.parametrize("edge", ["rising", "falling"])
+def test_garbled_waveform_fails_crossing_times(time, voltage, message, edge):
+    with pytest.raises(FrequencyError, match=message) as error:
+        crossing_times(time, voltage, 0.5, edge)
+    print(f"{edge}: refused: {error.value}")
+
+
+@pytest.mark.parametrize("threshold", [float("inf"), float("-inf"), float("nan")])
+def test_garbled_threshold_fails(threshold):
+    with pytest.raises(FrequencyError, match="threshold") as error:
+        crossing_times(GOOD_TIME, GOOD_VOLTAGE, threshold)
+    print(f"refused: {error.value}")
+
+
+@pytest.mark.parametrize("minimum_periods", [0, -1, 1.5])
+def test_garbled_minimum_periods_fails(minimum_periods):
+    with pytest.raises(FrequencyError, match="minimum_periods") as error:
+        measure_frequency(GOOD_TIME, GOOD_VOLTAGE, 0.5, minimum_periods=minimum_periods)
+    print(f"refused: {error.value}")
+
+
+def test_garbled_time_after_good_samples_fails():
+    # Step back once, late in a long record
+    time, voltage = pulse_train(FREQUENCY, duty=0.5, periods=20, step=PERIOD / 100)
+    time = time.copy()
+    time[1500] = time[1498]
+    with pytest.raises(FrequencyError, match="sample 1500") as error:
+        measure_frequency(time, voltage, 0.6)
+    print(f"refused: {error.value}")

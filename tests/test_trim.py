@@ -306,3 +306,88 @@ def test_bad_reading_fails(count, n_verify, message):
 def test_constants_match_the_counter():
     assert math.isclose(TEST_WINDOW_S, 8192 / 12.288e6)
     assert trim.DEFAULT_TARGET_COUNT == 16000
+
+
+@pytest.mark.parametrize("n_mid", [0, -1.0, float("nan"), float("inf"), "16000", None,
+                                   [16000], np.array([16000.0])])
+def test_bad_count_at_code_fails(n_mid):
+    with pytest.raises(TrimError, match="n_mid") as error:
+        count_at_code(n_mid, CODE_MIDDLE)
+    print(f"refused: {error.value}")
+
+
+@pytest.mark.parametrize("n_mid", [float("inf"), float("-inf"), [16000], np.array([]),
+                                   16000.5])
+def test_bad_mid_count_shape_fails(n_mid):
+    with pytest.raises(TrimError, match="n_mid") as error:
+        trim_code(n_mid)
+    print(f"refused: {error.value}")
+
+
+@pytest.mark.parametrize("frequency", [[12e6], np.array([]), np.array([12e6]), None])
+def test_window_count_refuses_arrays(frequency):
+    with pytest.raises(TrimError, match="frequency_hz") as error:
+        window_count(frequency, NORMAL_WINDOW_S, 0.5)
+    print(f"refused: {error.value}")
+
+
+@pytest.mark.parametrize("seed, count, message", [
+    (float("nan"), 3, "seed"),
+    (1.0, 3, "seed"),
+    (None, 3, "seed"),
+    (1, 2.0, "count"),
+    (1, -3, "count"),
+])
+def test_bad_window_phases_fails(seed, count, message):
+    with pytest.raises(TrimError, match=message) as error:
+        window_phases(seed, count)
+    print(f"refused: {error.value}")
+
+
+@pytest.mark.parametrize("frequency, message", [
+    (float("inf"), "frequency_hz"),
+    (-12e6, "frequency_hz"),
+    (None, "frequency_hz"),
+    (np.array([12e6]), "frequency_hz"),
+    (np.array([]), "frequency_hz"),
+    ("12e6", "frequency_hz"),
+])
+def test_run_trim_refuses_garbled_frequencies(frequency, message):
+    with pytest.raises(TrimError, match=message) as error:
+        run_trim(lambda code: frequency, 0)
+    print(f"refused: {error.value}")
+
+
+@pytest.mark.parametrize("keywords, message", [
+    ({"window_s": 0.0}, "window_s"),
+    ({"window_s": float("nan")}, "window_s"),
+    ({"window_s": -TEST_WINDOW_S}, "window_s"),
+    ({"n_target": float("nan")}, "n_target"),
+    ({"n_target": 0}, "n_target"),
+])
+def test_run_trim_refuses_garbled_settings(keywords, message):
+    with pytest.raises(TrimError, match=message) as error:
+        run_trim(oscillator(500), 0, **keywords)
+    print(f"refused: {error.value}")
+
+
+@pytest.mark.parametrize("count, n_verify, message", [
+    (float("inf"), 16000, "count"),
+    ([500], 16000, "count"),
+    (np.array([]), 16000, "count"),
+    (500, float("inf"), "n_verify"),
+    (500, 16000.5, "n_verify"),
+    (500, [16000], "n_verify"),
+])
+def test_bad_reading_shape_fails(count, n_verify, message):
+    with pytest.raises(TrimError, match=message) as error:
+        reading_temperature(count, n_verify)
+    print(f"refused: {error.value}")
+
+
+@pytest.mark.parametrize("window_ratio", [0.0, -32.0, float("nan"), float("inf")])
+def test_bad_window_ratio_fails(window_ratio):
+    # Refuse it in the conversion, whose error is a ValueError too
+    with pytest.raises(ValueError, match="window_ratio") as error:
+        reading_temperature(500, 16000, window_ratio=window_ratio)
+    print(f"refused: {error.value}")

@@ -35,7 +35,10 @@ module counter_tb;
       .sys_clk(sys_clk),
       .rst_n(rst_n),
       .count(count),
-      .valid(valid)
+      .valid(valid),
+      .discard(1'b0),
+      .rise_gray(),
+      .fall_gray()
   );
 
   // Start near the top of the range so that both counters wrap early
@@ -46,7 +49,10 @@ module counter_tb;
       .sys_clk(sys_clk),
       .rst_n(rst_n),
       .count(wrap_count),
-      .valid(wrap_valid)
+      .valid(wrap_valid),
+      .discard(1'b0),
+      .rise_gray(),
+      .fall_gray()
   );
 
   // Generate the system clock

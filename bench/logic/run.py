@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Window counter testbench runner."""
+"""Sensor logic testbench runner."""
 
 import os
 import re
@@ -11,7 +11,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
-RTL = ROOT / "rtl" / "thermo_counter.sv"
+COUNTER_RTL = [ROOT / "rtl" / "thermo_counter.sv"]
+LOGIC_RTL = [ROOT / "rtl" / name for name in ("thermo_counter.sv", "thermo_test.sv", "thermo_logic.sv")]
 UNITS = {"s": 1e6, "ms": 1e3, "us": 1.0, "ns": 1e-3, "ps": 1e-6, "fs": 1e-9}
 FINISH = re.compile(r"^\S+:\d+: \$finish called at (\d+) \((\d+)(\w+)\)$")
 simulated_us = []
@@ -54,6 +55,41 @@ CASES = [
     Case("locked_to_system", 109, 40_690, (511.0, 513.0), phase_ps=80_380),
 ]
 
+@dataclass
+class LogicCase:
+    name: str
+    seed: int
+    stored: int
+    loads: int
+    test_windows: int
+    test_valid: int
+    sys_discarded: int
+    sys_windows: int
+    half_ps: int = 41_667
+    jitter_ps: int = 200
+    tck_half_ps: int = 40_690
+    min_test_count: int = 0
+    wraps: bool = False
+
+
+# Each case guards its stimulus by the loads, windows and discards it must have run,
+# so that a case can't silently check less than it is named for. A discarded system
+# window is one per load, since every load lands in exactly one window.
+LOGIC_CASES = [
+    LogicCase("reload", 201, 77, loads=1, test_windows=5, test_valid=2, sys_discarded=1,
+              sys_windows=160),
+    LogicCase("hold_read", 202, 140, loads=1, test_windows=4, test_valid=2, sys_discarded=1,
+              sys_windows=120),
+    LogicCase("slow_tester", 203, 170, loads=0, test_windows=2, test_valid=1, sys_discarded=0,
+              sys_windows=780, half_ps=25_000, jitter_ps=100, tck_half_ps=500_000,
+              min_test_count=1 << 16, wraps=True),
+    LogicCase("tck_stopped", 204, 33, loads=0, test_windows=0, test_valid=0, sys_discarded=0,
+              sys_windows=6),
+    LogicCase("mid_window_load", 205, 100, loads=6, test_windows=8, test_valid=1,
+              sys_discarded=6, sys_windows=250),
+]
+
+
 # Lines that the testbenches print
 COUNTER_LINES = [
     re.compile(r"^case \w+: half period \d+ ps, jitter \d+ ps, duty offset -?\d+ ps, seed \d+$"),
@@ -63,9 +99,23 @@ COUNTER_LINES = [
                r"edge_sum \d+ failures \d+$"),
     FINISH,
 ]
+LOGIC_LINES = [
+    re.compile(r"^case \w+: half period \d+ ps, jitter \d+ ps, stored code \d+, "
+               r"tck half period \d+ ps, seed \d+$"),
+    re.compile(r"^stored code \d+ loaded \d+ cycles after reset release$"),
+    re.compile(r"^load \d+: code \d+ landed [\d.]+ ns after the boundary, "
+               r"at offset -?\d+ of a system window$"),
+    re.compile(r"^test window \d+: flag [01xz], count (\d+|[xXzZ]), edges \d+, "
+               r"code (\d+|[xXzZ]), expected flag [01]$"),
+    re.compile(r"^FAIL \w+.*$"),
+    re.compile(r"^result \w+ sys_windows \d+ sys_discarded \d+ test_windows \d+ test_valid \d+ "
+               r"loads \d+ wrapped [01] max_test_count \d+ failures \d+$"),
+    FINISH,
+]
 RESET_LINES = [
-    re.compile(r"^[a-z ,]+: count [01xz]{11} valid [01xz], \d+ unknown bits$"),
-    re.compile(r"^[a-z ,]+: \d+ cycles, \d+ output bits ever unknown, count (\d+|[xXzZ])$"),
+    re.compile(r"^[a-z ,]+: count [01xz]{11} valid [01xz] tdo [01xz] trim [01xz]{8}, \d+ unknown bits$"),
+    re.compile(r"^[a-z ,]+: \d+ cycles, \d+ output bits ever unknown, count (\d+|[xXzZ]), "
+               r"trim (\d+|[xXzZ])$"),
     re.compile(r"^FAIL .*$"),
     re.compile(r"^result unknowns \d+ failures \d+$"),
     FINISH,
@@ -98,11 +148,12 @@ def run(command, cwd, log, grammar=None):
     return output
 
 
-def compile_bench(work, name):
-    """Compile the counter with one testbench."""
+def compile_bench(work, name, sources):
+    """Compile the logic with one testbench."""
     print(f"compiling {name}", flush=True)
     output = work / f"{name}.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-o", str(output), str(RTL), str(HERE / f"{name}.sv")],
+    run(["iverilog", "-g2012", "-Wall", "-s", name, "-o", str(output)]
+        + [str(source) for source in sources] + [str(HERE / f"{name}.sv")],
         work, work / f"{name}.compile.log")
     return output
 
@@ -149,6 +200,53 @@ def run_case(work, image, case):
     return failures
 
 
+def run_logic_case(work, image, case):
+    """Run one sensor logic case and return its failures."""
+    print(f"running {case.name}", flush=True)
+    arguments = [f"+case={case.name}", f"+seed={case.seed}", f"+half_ps={case.half_ps}",
+                 f"+jitter_ps={case.jitter_ps}", f"+stored={case.stored}",
+                 f"+tck_half_ps={case.tck_half_ps}"]
+    output = run(["vvp", "-n", str(image)] + arguments, work, work / f"{case.name}.log",
+                 LOGIC_LINES)
+    for line in output.splitlines():
+        if line.startswith("FAIL"):
+            print(f"  {line}", flush=True)
+
+    # Read the case result
+    results = re.findall(rf"^result {re.escape(case.name)} sys_windows (\d+) sys_discarded (\d+) "
+                         r"test_windows (\d+) test_valid (\d+) loads (\d+) wrapped ([01]) "
+                         r"max_test_count (\d+) failures (\d+)$", output, re.M)
+    if len(results) != 1:
+        raise BenchError(f"case {case.name} printed {len(results)} result lines, not one")
+    (sys_windows, sys_discarded, test_windows, test_valid, loads, wrapped, max_test_count,
+     failures) = map(int, results[0])
+
+    # Check that the stimulus ran as named
+    expected = {"loads": (loads, case.loads), "tester windows": (test_windows, case.test_windows),
+                "valid tester windows": (test_valid, case.test_valid),
+                "discarded system windows": (sys_discarded, case.sys_discarded)}
+    for what, (seen, wanted) in expected.items():
+        if seen != wanted:
+            failures += 1
+            print(f"  FAIL {case.name}: {seen} {what}, {wanted} expected", flush=True)
+    if sys_windows < case.sys_windows:
+        failures += 1
+        print(f"  FAIL {case.name}: {sys_windows} system windows checked, at least "
+              f"{case.sys_windows} expected", flush=True)
+    if max_test_count < case.min_test_count:
+        failures += 1
+        print(f"  FAIL {case.name}: largest tester count {max_test_count}, at least "
+              f"{case.min_test_count} expected", flush=True)
+    if case.wraps != bool(wrapped):
+        failures += 1
+        print(f"  FAIL {case.name}: the rising-edge counter "
+              f"{'did not wrap' if case.wraps else 'wrapped'} in a valid tester window", flush=True)
+    print(f"case {case.name}: {sys_windows} system windows ({sys_discarded} discarded), "
+          f"{test_windows} tester windows ({test_valid} valid), {loads} loads, largest tester "
+          f"count {max_test_count}, {'wrapped, ' if wrapped else ''}failures {failures}", flush=True)
+    return failures
+
+
 def run_reset(work, image):
     """Run the reset test and return its unknown output bits and failures."""
     output = run(["vvp", "-n", str(image)], work, work / "reset_tb.log", RESET_LINES)
@@ -170,13 +268,18 @@ def main():
 
     try:
         # Run the counter cases
-        image = compile_bench(work, "counter_tb")
+        image = compile_bench(work, "counter_tb", COUNTER_RTL)
         failures = 0
         for case in CASES:
             failures += run_case(work, image, case)
 
+        # Run the sensor logic cases
+        image = compile_bench(work, "logic_tb", LOGIC_RTL)
+        for case in LOGIC_CASES:
+            failures += run_logic_case(work, image, case)
+
         # Run the reset test
-        image = compile_bench(work, "reset_tb")
+        image = compile_bench(work, "reset_tb", LOGIC_RTL)
         unknowns, reset_failures = run_reset(work, image)
         failures += reset_failures
     except BenchError as error:

@@ -20,6 +20,43 @@ pepper-thermo is an on-die temperature-to-frequency sensor for class-D audio amp
 
 The PTAT core (array, trimmed resistor with its switches, op-amp with its Miller capacitor and zero resistor, mirror and start-up) is drawn by `layout/ptat_core.py`. Every bench simulates the core as extracted from that layout. The oscillator, the buffer and the counter are still schematics.
 
+## Logic
+
+thermo_logic is the sensor's digital part, which the flow synthesises. It joins thermo_counter, which counts the oscillator in windows of the system clock, and thermo_test, which holds the trim register and runs the tester port.
+
+| port | direction | width | clock | function |
+|---|---|---|---|---|
+| osc_clk | in | 1 | | buffered oscillator |
+| sys_clk | in | 1 | | 12.288 MHz system clock |
+| tck | in | 1 | | tester clock, 0.47 to 12.288 MHz |
+| rst_n | in | 1 | asynchronous | asserted at once, released on each clock |
+| test_mode | in | 1 | asynchronous | starts a frame at its rise |
+| tdi | in | 1 | tck | code and load enable |
+| stored_code | in | 8 | static | fuse code |
+| count | out | 11 | sys_clk | half-periods of the last window, at most 2047 |
+| valid | out | 1 | sys_clk | one-cycle strobe |
+| tdo | out | 1 | tck | flag, count and code |
+| trim | out | 8 | sys_clk | resistor code |
+
+### Normal operation
+
+After every reset the trim register holds the middle code 128 and then loads stored_code on the third system clock edge after release. The counter discards its first window after release and every window in which the trim code changed, so valid first rises two windows (41.7 µs) after release, at the stored code.
+
+### Test mode
+
+The tester port counts both oscillator edges in windows of 8192 tck periods. Raise test_mode at least two tck periods after reset release, before a rising edge of tck. The frame begins on the third rising edge after that, and its windows follow each other without a gap. In period p of a window, drive the tdi bit of position p before the rising edge that ends the period, and sample tdo on the same edge.
+
+| position | tdi | tdo |
+|---|---|---|
+| 0 | trim code bit 7 | valid flag of the last window (1 valid, 0 discarded) |
+| 1 to 7 | code bits 6 to 0 | count bits 19 to 13 |
+| 8 | load enable | count bit 12 |
+| 9 to 20 | ignored | count bits 11 to 0 |
+| 21 to 28 | ignored | trim code bits 7 to 0 that held through the last window |
+| 29 to 8191 | ignored | 0 |
+
+The count is the raw 20-bit sum over the window, saturating at 2^20 - 1. A tck of at least 0.47 MHz keeps a 30 MHz oscillator below that. With load enable set, the code is loaded at the end of the window. The trim register takes it within three system clock cycles, and the counter discards the system window in which it lands. The tester port discards the first window of every frame, the window that a load starts, and any window during which a load is still pending. For the production trim, shift the middle code with its load enable in the first window. The second window is discarded, and you read the third window's count at the start of the fourth. tdo is low outside a frame and from the fourth rising edge after test_mode falls. A load enable that meets a pending load is dropped, which needs a system clock slower than about 1/2700 of tck, and the code field on tdo shows the code that held.
+
 ## Results
 
 The table gives every row of the specification that is built, from the CI run of commit 79c2447 (`.ci/run` on a clean clone), whose figures equal those of the runs of c00ceec and 64f0d3e. In that run ptat_core is extracted from its layout, and the oscillator, buffer and counter are schematics with estimated wire loads. A row with samples gives the worst of its 20 mismatch samples at each corner. signoff labels the sensor's rows "schematic", since the oscillator, buffer and counter have no layout, while their ptat_core is the extracted one (the trim bench prints `netlist_extracted = 1` in every sample). core_offset_sigma runs on ptat_core alone, extracted. You find every figure in `build/signoff/*/report.json` and each run's log under `build/signoff/*/spec` after `make check`.
@@ -110,8 +147,9 @@ You need the tools below on your PATH. `.ci/run` installs the Python packages an
 |---|---|
 | `signoff` | the project's sign-off; only its verdict SIGNOFF PASS is signed off |
 | ngspice 45 | every analog bench |
-| Icarus Verilog 13 | the counter's testbench and its co-simulation in ngspice (d_cosim) |
-| Yosys | synthesis check of the counter |
+| Icarus Verilog 13 | the logic testbench and the counter's co-simulation in ngspice (d_cosim) |
+| Yosys | synthesis in the flow |
+| OpenROAD-flow-scripts in `$FLOW_HOME` | the kit's stock flow for the sensor logic |
 | KLayout's Python module `klayout` | the layout script, the rules script and the layout picture |
 | Python 3.11 with NumPy and pytest | the trim, conversion and measurement code in `thermo/` and the bench scripts |
 | IHP SG13G2 PDK in `$PDK_ROOT` | device models, the kit's PCells and DRC deck, and the standard cell that loads the buffer |
@@ -158,9 +196,10 @@ These targets run outside CI and record figures that the README and the design r
 | `cells/` | one hand-written SPICE subcircuit a block |
 | `layout/` | the layout script of ptat_core, its extraction set-up, the rules script and the netlist writer |
 | `bench/` | ngspice decks, one per row, and the bench scripts |
-| `rtl/` | the counter in SystemVerilog |
-| `thermo/` | frequency extraction, trim computation and count-to-temperature conversion |
-| `scripts/` | the conversion sweep and fit, the crossings, the layout picture and the CPU time report |
+| `rtl/` | the counter, the test-mode logic and their top in SystemVerilog |
+| `flow/` | the flow's configuration and constraints for the sensor logic |
+| `thermo/` | frequency extraction, trim computation, count-to-temperature conversion, the model and tone recovery |
+| `scripts/` | the conversion sweep and fit, the crossings, the datasheet plots, the layout picture and the CPU time report |
 | `tests/` | pytest cases and the planted faults |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `doc/` | the design review table, the design failures and the layout picture |
+| `doc/` | the datasheet and its plots, the design review table and the design failures |

@@ -120,3 +120,23 @@ This failure is only partly fixed. The CI run of commit c00ceec took 1912 s (31.
 
 This failure is not fixed yet. The conversion refitted on the extracted core (`make conversion`) misses its own table by 0.117 K at 100 °C, against the 0.1 K of its pytest case. Between 100 and 125 °C the frequency rises faster than a parabola, by about 0.03 %, which the fixed second-order conversion of the plan can't follow. The miss is small against the error budget, and the pytest case stays in as an expected failure that is listed in `signoff/pending`.
 
+
+## Model and transistors disagree on the oscillator's half period
+
+This failure is not fixed. The model bench predicts f = 1 / (2 (C Vref / I + td)) from block figures of the same corner and compares it with the whole oscillator on transistors at -20, 27 and 125 °C. Five forms of the block figures were tried, each on the typical corner with the extracted core (`signoff sim` of the model bench at tt).
+
+1. C from the ramp's slope over the middle half of the threshold with the current through the probe, I from the operating point at the ramp's mean voltage, and td from the threshold crossing to the other ramp's start. The model read 4.9 to 10.2 °C low. The leg node, about 60 fF in the extracted core, rides on the charging ramp and takes 14 % of the leg current, and each switch hands its charge to the next ramp.
+2. The leg current measured over whole periods in the same run (the leg ratio, 0.998 of the operating point, since the switching disturbs the mirror), and the delay weighted by the ramp's slope before the crossing. The model read 2.1 to 3.9 °C low.
+3. The delay weighted by the charge that the ramp gathers from the crossing to the opening of its own steering switch. The model read 1.02, 1.20 and 1.04 °C high at tt, 0.80, 0.69 and 0.46 °C at slow and 0.99, 1.43 and 1.67 °C at fast.
+4. C as the charge through the probe from the ramp's start to its crossing. The model read up to 1.45 °C high, and the supply ends moved by 1.3 °C, since the charge integrates the switching spikes.
+5. The slope fitted over the upper half of the threshold. The model read from -2.9 to +0.3 °C.
+
+The bench keeps form 3, whose error is nearly constant over temperature (about 0.36 % of frequency), so it lies in a charge per half period that none of the block figures holds. The switches' injected charge is the likely source. Meeting 0.5 °C needs a leg node held at a fixed voltage (a cascode in the oscillator), which changes the oscillator and every bench, so model_agreement stays in `signoff/pending` with its best figures, 1.20, 0.80 and 1.67 °C at tt, slow and fast.
+
+## Tester frame started late after reset
+
+In the logic bench's reload case, the tester raised test_mode two tck periods after a reset that it had held with tck stopped. The tester domain leaves reset only on the second rising tck edge after release, so it saw test_mode two edges late, the frame started two positions late, and random tdi bits loaded code 1. The tester now runs at least two tck periods after reset release before it raises test_mode, and the README states the rule.
+
+## Tone at a quarter of the sample rate locked on fractional counts
+
+A 12 kHz tone is a quarter of the 48 kS/s count rate. Without oscillator jitter, a mean count of a whole number plus a tenth makes the counts repeat every 20 windows (every 4 at an exact integer or a half), so the quantization error falls on the tone itself. The tone model then reads the 0.32 °C rms tone 15.7 % high or 7.4 % low in amplitude at 1.5 counts per kelvin. A random walk of 0.05 half-periods rms a window breaks the repeat and brings the worst of the sweep to 1.15 % and 0.99°. The model bench adds the jitter that its own noise runs estimate, about 0.03 half-periods a window, so the tone rows depend on that estimate. `tests/test_tone.py` keeps both cases without jitter as expected failures.
