@@ -57,9 +57,33 @@ The tester port counts both oscillator edges in windows of 8192 tck periods. Rai
 
 The count is the raw 20-bit sum over the window, saturating at 2^20 - 1. A tck of at least 0.47 MHz keeps a 30 MHz oscillator below that. With load enable set, the code is loaded at the end of the window. The trim register takes it within three system clock cycles, and the counter discards the system window in which it lands. The tester port discards the first window of every frame, the window that a load starts, and any window during which a load is still pending. For the production trim, shift the middle code with its load enable in the first window. The second window is discarded, and you read the third window's count at the start of the fourth. tdo is low outside a frame and from the fourth rising edge after test_mode falls. A load enable that meets a pending load is dropped, which needs a system clock slower than about 1/2700 of tck, and the code field on tdo shows the code that held.
 
+## Flow
+
+The flow runs the kit's stock OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`, platform ihp-sg13g2) on thermo_logic, with the settings in `flow/config.mk` and the constraints in `flow/constraint.sdc`. Run it with `python3 bench/flow.py`. It works in `build/flow`, or in `$SIGNOFF_DIR` under signoff, and uses two threads.
+
+The constraints put the oscillator clock at 30 MHz and the system and tester clocks at 12.288 MHz, in three asynchronous groups that keep their paths timed. Each crossing is bounded by a maximum data-path delay, and its hold check is cut.
+
+| crossing | launched by | first stage | bound |
+|---|---|---|---|
+| Gray buses into the system clock | osc_clk | counter.rise_meta, counter.fall_meta | 33.33 ns |
+| Gray buses into the tester clock | osc_clk | test_logic.rise_meta, test_logic.fall_meta | 33.33 ns |
+| request and held code | tck | test_logic.request_meta, test_logic.trim | 81.38 ns |
+| acknowledge and trim read-back | sys_clk | test_logic.acknowledge_meta, test_logic.trim_meta | 81.38 ns |
+| reset | rst_n | each domain's reset synchroniser | 33.33 ns |
+| test mode | test_mode | test_logic.test_meta | 81.38 ns |
+
+The flow times the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners on parasitics extracted from the routed layout, with a 5 % derate on early and late paths. The CI run of commit bf3492c gave the figures below.
+
+| figure | slow | fast |
+|---|---|---|
+| setup slack | 27.974 ns | 31.242 ns |
+| hold slack | 0.250 ns | 0.105 ns |
+
+The layout holds 2791 cells without fill, with 50571 µm² of cells. The router leaves no DRC violation, the antenna check finds none, and no slew, capacitance or fanout limit is broken. The flow bench took 456 CPU-s in that run.
+
 ## Results
 
-The table gives every row of the specification that is built, from the CI run of commit 79c2447 (`.ci/run` on a clean clone), whose figures equal those of the runs of c00ceec and 64f0d3e. In that run ptat_core is extracted from its layout, and the oscillator, buffer and counter are schematics with estimated wire loads. A row with samples gives the worst of its 20 mismatch samples at each corner. signoff labels the sensor's rows "schematic", since the oscillator, buffer and counter have no layout, while their ptat_core is the extracted one (the trim bench prints `netlist_extracted = 1` in every sample). core_offset_sigma runs on ptat_core alone, extracted. You find every figure in `build/signoff/*/report.json` and each run's log under `build/signoff/*/spec` after `make check`.
+The table gives every row of the specification from the CI run of commit bf3492c (`.ci/run` on a clean clone). Its analog rows equal those of the runs of 79c2447, 64f0d3e and c00ceec. In that run ptat_core is extracted from its layout, and the oscillator, buffer and counter are schematics with estimated wire loads. A row with samples gives the worst of its 20 mismatch samples at each corner. signoff labels the sensor's rows "schematic", since the oscillator, buffer and counter have no layout, while their ptat_core is the extracted one (the trim and model benches print `netlist_extracted = 1` in every run). core_offset_sigma runs on ptat_core alone, extracted. The model rows come from the Python model on block figures that the model bench simulates at each corner. You find every figure in `build/signoff/*/report.json` and each run's log under `build/signoff/*/spec` after `make check`. The datasheet, `doc/datasheet.md`, gives the same figures with the main curves.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -73,9 +97,32 @@ The table gives every row of the specification that is built, from the CI run of
 | count_centre, middle code | 490 to 510 counts | 502 | | |
 | count_agreement | at most 1 count | 0 | 0 | 0 |
 | core_offset_sigma, signed v(a) - v(b), 20 samples | at most 0.35 mV | 0.274 mV | 0.272 mV | 0.279 mV |
+| model_agreement, model against transistors at -20, 27 and 125 °C | at most 0.5 °C | 1.25 °C, not met | 0.80 °C, not met | 1.69 °C, not met |
+| tone_amplitude, 400 Hz and 12 kHz, sweep of count offsets | at most 5 % | 1.97 % | 1.98 % | 4.06 % |
+| tone_phase, the same tones | at most 3° | 0.56° | 0.47° | 0.80° |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | |
+| flow_violations, flow_setup_slack, flow_hold_slack, worst of the slow and fast Liberty corners | 0 violations, at least 0 ns, at least 0 ns | 0, 27.974 ns, 0.105 ns | | |
 
-Rows that are not met, and parts of the specification that are not built yet, are listed with their reasons in `signoff/pending`.
+Four planted faults are caught in the same run. `tests/faults/dummies_on_steering.patch` fails supply_shift (0.99 to 1.93 °C), `tests/faults/timing_caps_sized_as_decoupling.patch` fails tone_amplitude at every corner (21.4 to 60.1 %), `tests/faults/trim_load_mid_window.patch` fails logic_bench (28 failures), and `tests/faults/layout_input_gate_on_a.patch` fails the core's LVS.
+
+Rows that are not met are listed with their reasons in `signoff/pending`. model_agreement misses by a nearly constant 0.36 % of frequency after five recorded attempts (see `doc/failures.md`). The tone rows meet the specification's limits, but the 12 kHz tone misses the design target of 1 % and 0.5°.
+
+## Model
+
+`thermo/model.py` holds the model's equations and `thermo/tone.py` the counter's quantization and the tone demodulation. The model bench, `bench/model.py`, simulates at each corner the core's oscillator-leg current I(T) at the ramp's mean voltage at seven temperatures from -20 to 125 °C, and the whole oscillator at -20, 27 and 125 °C and at both supply ends at 27 °C, with a probe in the charging current. From those runs it takes the ramp capacitance C as the probe's current over the ramp's slope, the leg current over whole periods, and the comparator and latch delay td from the ramp's threshold crossing to the other ramp's start. It then predicts f(T) = 1 / (2 (C Vref / I + td)), compares it with the transistors, and prints the figures below. The delay is weighted by the share of the leg current that the ramp gathers during it.
+
+| figure | tt | slow | fast | how |
+|---|---|---|---|---|
+| agree_c | 1.25 °C | 0.80 °C | 1.69 °C | model against transistors, as temperature |
+| jitter_estimate_ps, per half-period | 56.6 ps | 67.1 ps | 47.0 ps | estimate from .noise of the comparator input and the charging current, flicker left out |
+| jitter_estimate_window_halfperiods | 0.031 | 0.028 | 0.034 | the same, gathered over one window |
+| q1_sensitivity | -4.83 | -4.65 | -5.20 | reading per kelvin of Q1 alone, from the per-unit temperature map |
+| map_gradient_error_k | 0.021 K | 0.023 K | 0.018 K | 1 K gradient across the 24 units, against their mean |
+| tone_amp_err_pct, tone_phase_err_deg | 1.97 %, 0.56° | 1.98 %, 0.47° | 4.06 %, 0.80° | 0.32 °C rms at 400 Hz and 12 kHz, 200 ms at 48 kS/s, 10 count offsets and 4 start phases, seeded jitter |
+| hd3_db | -67.96 dB | -67.96 dB | -67.96 dB | 20 lg(1250 ppm/°C × 0.32 °C) |
+| hd3_cancellation_db | 33.1 dB | 33.4 dB | 27.3 dB | how far cancelling with the recovered tone lowers HD3, at the worst errors |
+
+The noise runs also check that the rppd segment makes its thermal noise (ratio 1.000 to 4kTR at every corner). The budget by line is in the datasheet.
 
 ## Error budget
 
@@ -83,18 +130,20 @@ The plan holds the error after trim at 125 °C to lines of a budget. The table p
 
 | line | plan | measured | run |
 |---|---|---|---|
-| op-amp offset, sigma over 20 samples | 0.25 mV (0.65 °C as the worst of 20) | 0.274, 0.272 and 0.279 mV at tt, slow and fast | core_offset_sigma in the CI run of commit 79c2447, extracted core |
+| op-amp offset, sigma over 20 samples | 0.25 mV (0.65 °C as the worst of 20) | 0.274, 0.272 and 0.279 mV at tt, slow and fast | core_offset_sigma in the CI run of commit bf3492c, extracted core |
 | comparator and latch delay, change between corners | 0.47 °C (0.15 ns) | +0.23 °C (+0.15 ns) at slow and -0.05 °C (-0.21 ns) at fast, against tt | `make comparator-mismatch`, 20 samples a corner, extracted core |
 | comparator and latch delay, mismatch | not budgeted | sigma 0.25, 0.26 and 0.28 °C at tt, slow and fast | the same run |
-| each supply end, against 1.2 V at 27 °C | 0.3 °C | low end +0.11, +0.41 and +0.02 °C, high end -0.01, -0.01 and +0.02 °C at tt, slow and fast | supply bench in the CI run of commit 79c2447, code 128, extracted core |
+| each supply end, against 1.2 V at 27 °C | 0.3 °C | low end +0.11, +0.41 and +0.02 °C, high end -0.01, -0.01 and +0.02 °C at tt, slow and fast | supply bench in the CI run of commit bf3492c, code 128, extracted core |
 | trim switches, drift of R between 27 °C and the corner | 0.05 % (0.2 °C) | 0.011 % at slow, 0.030 % at fast | `signoff sim signoff/thermo.toml ladder --corner CORNER`, extracted core |
 | rppd coefficient between corners | 0.1 °C | 3.4 ppm/K between slow and tt, about 0.13 °C | `python3 scripts/run_deck.py bench/resistors.sp --corner CORNER` |
 | fixed conversion against its own table | not budgeted | 0.117 K at 100 °C | `python3 scripts/fit_conversion.py` |
 | trim measurement against a run ten times longer | not budgeted | 0.0036 % (about 0.015 °C) | `make trim-measurement` |
+| leakage of the ramp's off switches at 125 °C | part of 0.2 °C | 0.05, 0.01 and 0.22 °C at tt, slow and fast | model bench in the CI run of commit bf3492c |
+| all lines, systematic added and random in root-sum-square | 2.0 °C | 1.93, 1.81 and 2.59 °C at tt, slow and fast | model bench in the CI run of commit bf3492c, with the plan's allowances for offset, mirror, delay and switches (datasheet, "Error budget") |
 
 ## Layout
 
-The drawn core takes 78614 µm² (ptat_core.area_um2 in the CI run of commit 79c2447). The kit's DRC deck finds no error, LVS matches the schematic, and `make rules` measures the latch-up (LU.b) and wide-metal spacing rules that the kit's deck leaves out. `scripts/plot_layout.py` draws the picture below from `build/layout/ptat_core.gds`.
+The drawn core takes 78614 µm² (ptat_core.area_um2 in the CI run of commit bf3492c). The kit's DRC deck finds no error, LVS matches the schematic, and `make rules` measures the latch-up (LU.b) and wide-metal spacing rules that the kit's deck leaves out. `scripts/plot_layout.py` draws the picture below from `build/layout/ptat_core.gds`.
 
 ![ptat_core layout](doc/ptat_core_layout.png)
 
@@ -113,7 +162,7 @@ The fixed conversion removes rppd's coefficient together with the typical compar
 
 ## Crossings
 
-`make crossings` runs the loop, startup and supply benches at the slow process at 125 °C and the fast process at -20 °C, at both supply ends, outside CI. Its run on the cells of commit c00ceec, which 79c2447 leaves unchanged, gave the figures below, on the extracted core, and all 10 runs gave figures.
+`make crossings` runs the loop, startup and supply benches at the slow process at 125 °C and the fast process at -20 °C, at both supply ends, outside CI. Its run on the cells of commit c00ceec, which later commits leave unchanged, gave the figures below, on the extracted core, and all 10 runs gave figures.
 
 | crossing | loop margin, 1.08 / 1.32 V | settling at 40 µs, 1.08 / 1.32 V | supply shift (low end, high end against 1.2 V) |
 |---|---|---|---|
@@ -124,20 +173,22 @@ Every row's limit holds at both crossings. The low supply end at the slow proces
 
 ## CI time
 
-Three CI runs on clean clones ran the same benches on the same cells. The run of commit c00ceec took 1912 s (31.9 minutes) on 8 cores, the run of commit 64f0d3e took 1693 s (28.2 minutes), and the run of commit 79c2447, which moved the start values and the node shunt into two shared files, took 1720 s (28.7 minutes). CI aims at 30 minutes, so the margin is smaller than the spread between runs. `scripts/bench_cpu.py` printed the table below at the end of `make check` in the run of 79c2447.
+The CI run of commit bf3492c took 1760 s (29.3 minutes) on 8 cores, from the start of `.ci/run` to its end, and its benches used 11055 CPU-s. Its longest single run was the startup bench at the fast corner, 562 CPU-s. The top bench now takes steps of at most 0.3 ns, which took its fast corner from 615 to 546 CPU-s. The startup bench keeps 0.2 ns, since 0.3 ns stalled its bipolar models at the fast corner. Earlier runs on the same analog benches took 31.9, 28.2 and 28.7 minutes, so the margin to 30 minutes is smaller than the spread between runs. `scripts/bench_cpu.py` printed the table below at the end of `make check`.
 
 | configuration | bench | runs | CPU-s |
 |---|---|---|---|
-| thermo | trim | 60 | 7120.1 |
-| thermo | top | 3 | 1544.1 |
-| thermo | startup | 3 | 1431.8 |
-| thermo | supply | 3 | 131.7 |
-| thermo | loop | 3 | 39.0 |
-| thermo | current | 1 | 30.6 |
-| thermo | logic | 1 | 3.0 |
-| core | offset | 60 | 265.8 |
+| thermo | trim | 60 | 7126.2 |
+| thermo | startup | 3 | 1419.0 |
+| thermo | top | 3 | 1359.4 |
+| thermo | flow | 1 | 456.2 |
+| thermo | model | 3 | 157.4 |
+| thermo | supply | 3 | 127.0 |
+| thermo | loop | 3 | 37.1 |
+| thermo | current | 1 | 29.3 |
+| thermo | logic | 1 | 28.3 |
+| core | offset | 60 | 314.9 |
 
-The benches used 10566 CPU-s. The longest run was the top bench at the fast corner, 615 CPU-s, above 10 minutes (593 and 663 CPU-s in the two earlier runs). signoff starts the runs in the order of the specification's rows, so the top and startup runs start after the 60 trim samples and set the end. `signoff/pending` keeps this as ci_time.
+The planted faults rerun their rows after the specification's rows, which took 170 s of the run for the sensor's three faults.
 
 ## Tools
 
@@ -151,7 +202,7 @@ You need the tools below on your PATH. `.ci/run` installs the Python packages an
 | Yosys | synthesis in the flow |
 | OpenROAD-flow-scripts in `$FLOW_HOME` | the kit's stock flow for the sensor logic |
 | KLayout's Python module `klayout` | the layout script, the rules script and the layout picture |
-| Python 3.11 with NumPy and pytest | the trim, conversion and measurement code in `thermo/` and the bench scripts |
+| Python 3.11 with NumPy and pytest, and matplotlib for `make plots` | the trim, conversion and measurement code in `thermo/` and the bench scripts |
 | IHP SG13G2 PDK in `$PDK_ROOT` | device models, the kit's PCells and DRC deck, and the standard cell that loads the buffer |
 
 `signoff` is a tool that the project needs, and it is not part of the project. Its last line is the verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a clean run ends with SIGNOFF OPEN.
@@ -188,6 +239,9 @@ These targets run outside CI and record figures that the README and the design r
 | `make comparator-mismatch` | the comparator bench on 20 mismatch samples at each corner |
 | `make crossings` | the loop, startup and supply benches at the crossings of process and temperature |
 | `make conversion` | the conversion sweep and fit on transistors |
+| `make model CORNER=slow` | the model bench at one corner |
+| `make plots BUILD=... RUN=...` | the datasheet's plots from a CI run's build folder, named by RUN (needs matplotlib) |
+| `python3 bench/flow.py` | the stock OpenROAD flow on the sensor logic, in `build/flow` |
 
 ## Files
 

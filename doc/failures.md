@@ -116,6 +116,8 @@ This failure is not fixed yet. The supply bench on the extracted core at the slo
 
 This failure is only partly fixed. The CI run of commit c00ceec took 1912 s (31.9 minutes) on 8 cores, against 30 minutes, and 11014 CPU-s, within 12000. Its longest run, the top bench at the fast corner, took 663 CPU-s, against 600. The run of commit 64f0d3e, on the same benches, took 1693 s (28.2 minutes) with a longest run of 593 CPU-s, and the run of commit 79c2447 took 1720 s (28.7 minutes) with a longest run of 615 CPU-s. The 30 minutes now hold by less than the spread between runs, and the single run still misses 600 CPU-s. signoff starts the runs in the order of the specification's rows, so the 60 trim samples (7270 CPU-s) run first, and the top and startup runs, about 550 CPU-s each, follow on six of the eight cores. Three attempts shortened the long runs. The top bench went from two counted windows to one discarded and one counted window. Its discarded window now runs at 16 times the clock rate, which took the top bench at the typical corner from 698 to about 500 CPU-s. A largest step of 0.5 ns stalled the startup bench (see "Sharper oscillator edges stalled the bipolar transient"), and the KLU solver gave 580 CPU-s against 600 CPU-s for the top bench at the fast corner, run side by side. The rest of the top bench's time goes to the device models at steps of 0.2 ns over the counted window of 20.8 µs, which the specification fixes.
 
+A fourth attempt took the top bench to steps of at most 0.3 ns. Its runs on this machine gave the same counts (502 at tt, count error 0 at every corner) and took the fast corner from 615 to 553 CPU-s. The same steps stalled the startup bench at the fast corner ("Timestep too small" in an npn13G2 of the core at 19.5 µs), so the startup bench keeps 0.2 ns. The CI run of commit bf3492c, which adds the model, logic and flow benches and three faults, took 1760 s (29.3 minutes) and 11055 CPU-s, and its longest run, the startup bench at the fast corner, took 562 CPU-s. All three limits hold in that run, by less than the spread between runs.
+
 ## Conversion misses its own table at 100 °C
 
 This failure is not fixed yet. The conversion refitted on the extracted core (`make conversion`) misses its own table by 0.117 K at 100 °C, against the 0.1 K of its pytest case. Between 100 and 125 °C the frequency rises faster than a parabola, by about 0.03 %, which the fixed second-order conversion of the plan can't follow. The miss is small against the error budget, and the pytest case stays in as an expected failure that is listed in `signoff/pending`.
@@ -127,11 +129,11 @@ This failure is not fixed. The model bench predicts f = 1 / (2 (C Vref / I + td)
 
 1. C from the ramp's slope over the middle half of the threshold with the current through the probe, I from the operating point at the ramp's mean voltage, and td from the threshold crossing to the other ramp's start. The model read 4.9 to 10.2 °C low. The leg node, about 60 fF in the extracted core, rides on the charging ramp and takes 14 % of the leg current, and each switch hands its charge to the next ramp.
 2. The leg current measured over whole periods in the same run (the leg ratio, 0.998 of the operating point, since the switching disturbs the mirror), and the delay weighted by the ramp's slope before the crossing. The model read 2.1 to 3.9 °C low.
-3. The delay weighted by the charge that the ramp gathers from the crossing to the opening of its own steering switch. The model read 1.02, 1.20 and 1.04 °C high at tt, 0.80, 0.69 and 0.46 °C at slow and 0.99, 1.43 and 1.67 °C at fast.
+3. The delay weighted by the charge that the ramp gathers from the crossing to the opening of its own steering switch. The model read 1.02, 1.20 and 1.04 °C high at -20, 27 and 125 °C at tt. In the CI run of commit bf3492c, which keeps this form, it read 1.02, 1.25 and 1.04 °C high at tt, 0.80, 0.69 and 0.46 °C at slow and 0.77, 1.56 and 1.69 °C at fast.
 4. C as the charge through the probe from the ramp's start to its crossing. The model read up to 1.45 °C high, and the supply ends moved by 1.3 °C, since the charge integrates the switching spikes.
 5. The slope fitted over the upper half of the threshold. The model read from -2.9 to +0.3 °C.
 
-The bench keeps form 3, whose error is nearly constant over temperature (about 0.36 % of frequency), so it lies in a charge per half period that none of the block figures holds. The switches' injected charge is the likely source. Meeting 0.5 °C needs a leg node held at a fixed voltage (a cascode in the oscillator), which changes the oscillator and every bench, so model_agreement stays in `signoff/pending` with its best figures, 1.20, 0.80 and 1.67 °C at tt, slow and fast.
+The bench keeps form 3, whose error is nearly constant over temperature (about 0.36 % of frequency), so it lies in a charge per half period that none of the block figures holds. The switches' injected charge is the likely source. Meeting 0.5 °C needs a leg node held at a fixed voltage (a cascode in the oscillator), which changes the oscillator and every bench, so model_agreement stays in `signoff/pending` with its best figures, 1.25, 0.80 and 1.69 °C at tt, slow and fast in the CI run of commit bf3492c.
 
 ## Tester frame started late after reset
 
@@ -140,3 +142,15 @@ In the logic bench's reload case, the tester raised test_mode two tck periods af
 ## Tone at a quarter of the sample rate locked on fractional counts
 
 A 12 kHz tone is a quarter of the 48 kS/s count rate. Without oscillator jitter, a mean count of a whole number plus a tenth makes the counts repeat every 20 windows (every 4 at an exact integer or a half), so the quantization error falls on the tone itself. The tone model then reads the 0.32 °C rms tone 15.7 % high or 7.4 % low in amplitude at 1.5 counts per kelvin. A random walk of 0.05 half-periods rms a window breaks the repeat and brings the worst of the sweep to 1.15 % and 0.99°. The model bench adds the jitter that its own noise runs estimate, about 0.03 half-periods a window, so the tone rows depend on that estimate. `tests/test_tone.py` keeps both cases without jitter as expected failures.
+
+## Asynchronous clock groups removed the crossing bounds
+
+With the three clocks in asynchronous groups, OpenSTA dropped every path between them, the data-path bounds included, so the Gray buses and the trim handshake went unbounded, and a report to a synchroniser's first stage found no path. OpenSTA has no -datapath_only either. The groups now keep their paths timed (-allow_paths), every crossing has set_max_delay -ignore_clock_latency, and set_false_path -hold cuts the same paths.
+
+## Trim register pattern matched nothing in the flow
+
+The pattern test_logic.trim\[*/D found the eight trim registers in a netlist read from Verilog, but none in the flow's database, which escapes the brackets differently. The timer only warned, so the held code's crossing went unbounded and the flow timed and hold-repaired it as a synchronous path, while every flow row still passed. The pattern is now trim???$*, and the flow bench fails on any timer warning in the flow's logs.
+
+## Oscillator clock root above the fanout limit
+
+With 100 µm between clock buffers, the root buffer of osc_clk drove 16 buffers against Liberty's limit of 8. With 50 µm no clock net is above the limit. The flow bench prints the final slew, capacitance and fanout violations as electrical_violations.

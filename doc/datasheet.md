@@ -1,0 +1,172 @@
+# pepper-thermo temperature-to-frequency sensor
+
+pepper-thermo is an on-die temperature sensor for class-D audio amplifier chips in IHP SG13G2. It sits beside the amplifier's current-sense shunt and reports the shunt's temperature 48000 times a second, so that the chip's DSP can cancel the third-harmonic distortion that the shunt's self-heating adds. A 1:24 array of npn13G2 units sets a PTAT current, a relaxation oscillator turns it into about 12 MHz at 27 °C, and a counter in the digital core counts both oscillator edges in windows of 256 system clock cycles.
+
+Every figure in this datasheet comes from the CI run named in its table or plot. The PTAT core is simulated as extracted from its layout. The oscillator, the buffer and the logic are schematics with estimated wire loads.
+
+## Features
+
+- Temperature error after a one-point trim at 27 °C within ±1.85 °C from -20 to 125 °C and 1.08 to 1.32 V, worst of 60 mismatch samples over three corners
+- 48 kS/s count of about 500 half-periods a window, with the oscillator's phase carried across windows
+- 0.32 °C rms tones at 400 Hz and 12 kHz recovered within 5 % and 3° from 200 ms of counts
+- 8-bit trim of the PTAT resistor over ±20 %, stored in fuses and reloaded after every reset
+- Serial test port with a window of 8192 tester clock periods and a raw 20-bit count
+- 35 µA from 1.2 V at 27 °C
+- Core area 78614 µm²
+
+## Block diagram
+
+```
+            vdd
+             |
+   +---------+-------------------------------------------+
+   |  PMOS mirror: core pair, oscillator leg, bias legs  |
+   +--+-----------+-------------------+-----------+------+
+      |a          |b                  |iosc       |ibias
+   [Q1 x1]    [24 units]        +-----+-----------+------+     +--------+     +--------------+
+      |           |             | relax_osc              |---->| buffer |---->| thermo_logic |--> count, valid
+     vss      [trimmed rppd     | C1, C2, 2 comparators, |     +--------+     |              |--> tdo
+               ladder, 8 bits]  | latch, vref 0.4 V      |                    |              |--> trim[7:0]
+                  |             +------------------------+                    +--------------+
+                 vss                                                            ^ sys_clk, tck, tdi,
+   op-amp: + on b, - on a, output drives the PMOS gate line                       test_mode, rst_n,
+                                                                                  stored_code[7:0]
+```
+
+## Pins
+
+The analog part, thermo_top:
+
+| pin | direction | description |
+|---|---|---|
+| vdd | supply | 1.08 to 1.32 V |
+| vss | supply | ground |
+| vref | input | 0.4 V threshold from the chip's reference, through at most 10 kΩ |
+| trim7 to trim0 | input | resistor code from thermo_logic, most significant bit first |
+| clk_out | output | oscillator clock, rail to rail, drives one standard-cell input |
+
+The digital part, thermo_logic:
+
+| pin | direction | width | clock | description |
+|---|---|---|---|---|
+| osc_clk | input | 1 | | clk_out of the analog part |
+| sys_clk | input | 1 | | 12.288 MHz system clock |
+| tck | input | 1 | | tester clock, 0.47 to 12.288 MHz |
+| rst_n | input | 1 | asynchronous | asserted at once, released on each clock |
+| test_mode | input | 1 | asynchronous | starts a test frame at its rise |
+| tdi | input | 1 | tck | trim code and load enable |
+| stored_code | input | 8 | static | trim code from the fuses |
+| count | output | 11 | sys_clk | half-periods of the last window, at most 2047 |
+| valid | output | 1 | sys_clk | one-cycle strobe for each new count |
+| tdo | output | 1 | tck | window flag, raw count and code |
+| trim | output | 8 | sys_clk | resistor code, 128 in reset |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.08 | 1.2 | 1.32 | V |
+| temperature | -20 | 27 | 125 | °C |
+| vref | | 0.4 | | V |
+| sys_clk | | 12.288 | | MHz |
+| tck | 0.47 | | 12.288 | MHz |
+| osc_clk, as constrained in the flow | | | 30 | MHz |
+
+## Electrical characteristics
+
+The table gives every row of the specification from the CI run of commit bf3492c (`.ci/run` on a clean clone). A row with samples gives the worst of 20 mismatch samples at each corner. The corners are tt (typical, 1.2 V, 27 °C), slow (ss with worst-case resistor, capacitor and HBT, 1.08 V, -20 °C) and fast (ff with best-case passives, 1.32 V, 125 °C). "Transistors" means the whole circuit with the PTAT core extracted from its layout.
+
+| parameter | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| error after trim, -20 to 125 °C, 1.08 to 1.32 V, worst of 20 samples | ±2.5 °C | 1.12 °C | 1.85 °C | 1.21 °C | transistors |
+| the same, stretch goal | ±1.5 °C | met | not met (1 of 20) | met | transistors |
+| cold start yield at 1.08 V and -20 °C, 20 samples | at least 0.95 | | 1.0 | | transistors |
+| frequency shift from 1.08 to 1.32 V at 27 °C | at most 1 °C | 0.13 °C | 0.42 °C | 0.00 °C | transistors |
+| frequency error 40 µs after a 10 µs supply ramp | at most 1 % | 0.0032 % | 0.0038 % | 0.0030 % | transistors |
+| PTAT loop phase margin, worst of codes 0, 128, 255 | at least 50° | 66.6° | 71.3° | 61.4° | transistors |
+| supply current at 1.2 V and 27 °C | at most 40 µA | 35.2 µA | | | transistors |
+| count at 27 °C and code 128 | 490 to 510 | 502 | | | transistors and counter |
+| counter count against half-periods in the same window | at most 1 | 0 | 0 | 0 | transistors and counter |
+| model against transistors, as temperature | at most 0.5 °C | 1.25 °C | 0.80 °C | 1.69 °C | model, not met |
+| 0.32 °C rms tone at 400 Hz and 12 kHz, amplitude error | at most 5 % | 1.97 % | 1.98 % | 4.06 % | model |
+| the same tones, phase error | at most 3° | 0.56° | 0.47° | 0.80° | model |
+| op-amp offset sigma, 20 samples | at most 0.35 mV | 0.274 mV | 0.272 mV | 0.279 mV | extracted core |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
+| flow violations, setup slack, hold slack | 0, at least 0 ns, at least 0 ns | 0, 27.974 ns, 0.105 ns | | | stock flow at the slow and fast Liberty corners |
+
+The core takes 78614 µm², with no DRC error and an LVS match. The sensor logic takes 50571 µm² of standard cells (2791 cells).
+
+## Normal operation
+
+After every reset the trim register holds the middle code 128 and then loads stored_code on the third system clock edge after release. The counter discards its first window after release and every window in which the trim code changed, so valid first rises two windows (41.7 µs) after release, at the stored code. Each valid count is the number of oscillator half-periods in the last 256 system clock cycles. No half-period is lost or counted twice between windows.
+
+The DSP turns a count N into temperature with the fixed second-order conversion in N / N_verify, where N_verify is the verify count stored at trim. The conversion was fitted once at the typical corner and is used unchanged at every corner and sample.
+
+## Trim procedure
+
+You trim each part once, in test mode, at a known chuck temperature near 27 °C.
+
+1. Raise test_mode and shift the middle code 128 with its load enable into the first window.
+2. Read the raw count of a window at code 128 (about 16000 half-periods).
+3. Compute the code from f ∝ 1/R with the project's `thermo.trim.trim_code`, and shift it in with its load enable.
+4. Skip the window that the load starts, and read the next window as the verify count.
+5. Store the code and the verify count in the fuses.
+
+The trim bench runs this procedure on transistors at every corner and on 20 mismatch samples each.
+
+## Test mode
+
+The tester port counts both oscillator edges in windows of 8192 tck periods. Raise test_mode at least two tck periods after reset release, before a rising edge of tck. The frame begins on the third rising edge after that, and its windows follow each other without a gap. In period p of a window, drive the tdi bit of position p before the rising edge that ends the period, and sample tdo on the same edge.
+
+| position | tdi | tdo |
+|---|---|---|
+| 0 | trim code bit 7 | valid flag of the last window (1 valid, 0 discarded) |
+| 1 to 7 | code bits 6 to 0 | count bits 19 to 13 |
+| 8 | load enable | count bit 12 |
+| 9 to 20 | ignored | count bits 11 to 0 |
+| 21 to 28 | ignored | trim code bits 7 to 0 that held through the last window |
+| 29 to 8191 | ignored | 0 |
+
+The count is the raw 20-bit sum over the window, saturating at 2^20 - 1. A tck of at least 0.47 MHz keeps a 30 MHz oscillator below that. With load enable set, the code is loaded at the end of the window. The trim register takes it within three system clock cycles, and the counter discards the system window in which it lands. The tester port discards the first window of every frame, the window that a load starts, and any window during which a load is still pending.
+
+## Error budget
+
+The model bench breaks the error after trim into lines at each corner. It computes each line as the reading error at -20 and 125 °C after the trim at 27 °C, from the block figures that it simulates at that corner. The offset, mirror, delay and ladder lines apply the allowances of the plan to the model. The leakage and supply lines come from the bench's own runs. The table gives the larger end of each line from the CI run of commit bf3492c.
+
+| line | kind | tt | slow | fast |
+|---|---|---|---|---|
+| op-amp offset, 2 × 0.35 mV | random | 0.84 °C | 0.83 °C | 0.85 °C |
+| mirror and unit mismatch, 0.05 % at 27 °C | random | 0.05 °C | 0.05 °C | 0.05 °C |
+| delay spread between corners, 0.15 ns | corner | 0.48 °C | 0.39 °C | 0.59 °C |
+| trim switches, 0.05 % of R at 125 °C | corner | 0.20 °C | 0.20 °C | 0.20 °C |
+| leakage of the ramp's off switches | systematic | 0.05 °C | 0.01 °C | 0.22 °C |
+| supply ends at 27 °C | corner | 0.37 °C | 0.38 °C | 0.73 °C |
+| total, systematic lines added and random lines in root-sum-square | | 1.93 °C | 1.81 °C | 2.59 °C |
+
+The supply line of the model is larger than the supply bench's figure on transistors (0.11, 0.41 and 0.02 °C at the low end), because the model's small disagreement with the transistors changes between the supply ends.
+
+## Typical curves
+
+![Frequency against temperature](frequency_vs_temperature.png)
+
+![Error after trim](error_after_trim.png)
+
+![Supply and start-up](supply_and_startup.png)
+
+![Loop gain](loop_gain.png)
+
+![Recovered tones](tones.png)
+
+![Layout of the PTAT core](ptat_core_layout.png)
+
+## Deviations from the specification
+
+| specification | this design | reason |
+|---|---|---|
+| resistor of rppd in series with rsil, sized so that their coefficients cancel | rppd alone | Both materials have positive coefficients in this kit (+152 and +3115 ppm/K in `make resistors`), so no series mix cancels them. The fixed conversion removes rppd's coefficient. |
+| model and transistors agree within 0.5 °C | 1.25, 0.80 and 1.69 °C at tt, slow and fast | The model's block figures leave out a charge of about 0.36 % of each half period, which the switches of the oscillator add. Five forms of the block figures were tried (design failures). |
+| stretch row, ±1.5 °C | 1.85 °C at one slow sample | The low supply end at the slow corner reads about 0.4 °C high, and its source in the oscillator is not found. |
+| tone design target of 1 % and 0.5° | 4.06 % and 0.80° at fast | The 12 kHz tone lies at a quarter of the sample rate, where the counter's quantization repeats, and only the oscillator's own jitter breaks it up. The locked limits of 5 % and 3° are met. |
+| the oscillator, buffer and logic drawn | schematics with estimated wire loads | Only the PTAT core is drawn and extracted. |
+
+Every unmet figure also stands in `signoff/pending` with its reason.
