@@ -133,7 +133,7 @@ This failure is not fixed. The model bench predicts f = 1 / (2 (C Vref / I + td)
 4. C as the charge through the probe from the ramp's start to its crossing. The model read up to 1.45 °C high, and the supply ends moved by 1.3 °C, since the charge integrates the switching spikes.
 5. The slope fitted over the upper half of the threshold. The model read from -2.9 to +0.3 °C.
 
-The bench keeps form 3, whose error is nearly constant over temperature (about 0.36 % of frequency), so it lies in a charge per half period that none of the block figures holds. The switches' injected charge is the likely source. Meeting 0.5 °C needs a leg node held at a fixed voltage (a cascode in the oscillator), which changes the oscillator and every bench, so model_agreement stays in `signoff/pending` with its best figures, 1.25, 0.80 and 1.69 °C at tt, slow and fast in the CI run of commit bf3492c.
+The bench keeps form 3, whose error is nearly constant over temperature (about 0.36 % of frequency), so it lies in a charge per half period that none of the block figures holds. The switches' injected charge is the likely source. A leg node held at a fixed voltage (a cascode in the oscillator) would remove the charge sharing that forms 2 and 3 correct for, but it changes the oscillator and every bench and was not tried. model_agreement stays in `signoff/pending` with its best figures, 1.25, 0.80 and 1.69 °C at tt, slow and fast in the CI run of commit bf3492c.
 
 ## Tester frame started late after reset
 
