@@ -143,7 +143,7 @@ The model bench breaks the error after trim into lines at each corner. It comput
 | supply ends at 27 °C | corner | 0.37 °C | 0.38 °C | 0.73 °C |
 | total, systematic lines added and random lines in root-sum-square | | 1.93 °C | 1.81 °C | 2.59 °C |
 
-The supply line of the model is larger than the supply bench's figure on transistors (0.11, 0.41 and 0.02 °C at the low end), because the model's small disagreement with the transistors changes between the supply ends.
+The supply line of the model differs from the supply bench's figures on transistors (0.11, 0.41 and 0.02 °C at the low end), most at tt and fast, because the model's small disagreement with the transistors changes between the supply ends. At the fast corner the total passes the plan's 2.0 °C mostly through that line, while the error after trim on transistors stays within 1.21 °C there.
 
 ## Typical curves
 
