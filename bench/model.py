@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from thermo import model, tone  # noqa: E402
+from thermo import model, tone, trim  # noqa: E402
 from thermo.frequency import FrequencyError, crossing_times  # noqa: E402
 from thermo.spice import Session, SpiceError  # noqa: E402
 
@@ -39,7 +39,7 @@ RUN_ATTEMPTS = 3
 # Noise analyses
 NOISE_SWEEP = "dec 10 1k 1g"
 CURRENT_NOISE_HZ = 10e6
-POLY_NOISE_HZ = 1e3
+POLY_NOISE_HZ = 1e6
 POLY_TEST_CURRENT_A = 1e-6
 
 OSCILLATOR_SAVED = ("v(clk_out)", "v(xtop.xosc.ramp1)", "v(xtop.xosc.ramp2)",
@@ -51,9 +51,6 @@ TONE_SEED = 1
 
 # Windows of each tone record written for the datasheet
 RECORD_WINDOWS = 240
-
-# Count range that the trim reaches from the middle code, since R spans 0.8 to 1.2 of it
-TRIM_REACH = (1.0 / 1.2, 1.0 / 0.8)
 
 
 def progress(text):
@@ -380,13 +377,6 @@ def core_figures(environment, folder):
             if temperature == ROOM_C:
                 poly_resistance = values["v(poly)"] / POLY_TEST_CURRENT_A
 
-        # Leg current at the supply ends
-        supply_currents = {}
-        for supply in SUPPLY_ENDS_V:
-            supply_currents[supply], _ = runs.operating_point(ROOM_C, supply)
-            progress(f"core at 27 C and {supply:g} V: oscillator leg "
-                     f"{supply_currents[supply] * 1e6:.5f} uA")
-
         # Noise at 27 C and the corner's supply
         runs.operating_point(ROOM_C, environment["vdd"])
         frequencies, (leg,) = runs.spectrum("v(isense)", "vsup", ["onoise_spectrum"])
@@ -396,7 +386,7 @@ def core_figures(environment, folder):
         gain = output[0] / referred[0]
         comparator_noise = math.sqrt(np.trapezoid(output ** 2, frequencies)) / gain
         frequencies, (poly,) = runs.spectrum("v(poly)", "ipoly", ["onoise_spectrum"])
-        poly_density = density_at(frequencies, poly, 1e6)
+        poly_density = density_at(frequencies, poly, POLY_NOISE_HZ)
         thermal = math.sqrt(4.0 * model.BOLTZMANN * (ROOM_C + model.KELVIN) * poly_resistance)
         progress(f"noise at 27 C: leg {math.sqrt(current_noise) * 1e12:.4f} pA/rtHz at "
                  f"{CURRENT_NOISE_HZ / 1e6:g} MHz, comparator {comparator_noise * 1e6:.2f} uV rms "
@@ -404,12 +394,12 @@ def core_figures(environment, folder):
                  f"nV/rtHz against 4kTR {thermal * 1e9:.3f} nV/rtHz")
     finally:
         cpu_seconds = session.close()
-    return {"currents": currents, "leakages": leakages, "supply_currents": supply_currents,
+    return {"currents": currents, "leakages": leakages,
             "current_noise": current_noise, "comparator_noise": comparator_noise,
             "poly_noise_ratio": poly_density / thermal, "cpu_seconds": cpu_seconds}
 
 
-def oscillator_figures(environment, folder, core):
+def oscillator_figures(environment, folder):
     """Run the whole oscillator at the three temperatures and both supply ends."""
     write_oscillator_deck(folder / "oscillator.sp", environment)
     session = Session(folder / "oscillator.sp", folder / "oscillator.log", cwd=folder)
@@ -445,7 +435,7 @@ def run_corner(environment):
 
     # Simulate the blocks
     core = core_figures(environment, folder)
-    runs, oscillator_cpu = oscillator_figures(environment, folder, core)
+    runs, oscillator_cpu = oscillator_figures(environment, folder)
     figure("ngspice_cpu_s", f"{core['cpu_seconds'] + oscillator_cpu:.1f}")
 
     # Build the model from the runs at the corner's supply
@@ -485,7 +475,7 @@ def run_corner(environment):
 
     corner_c = environment["temp"]
     jitter_window = jitter_figures(environment, parameters, runs, core, corner_c)
-    budget_figures(environment, parameters, runs, core)
+    budget_figures(environment, parameters, runs)
     map_figures(corner_c)
     tone_figures(parameters, corner_c, jitter_window)
     return parameters, runs, core
@@ -512,12 +502,12 @@ def jitter_figures(environment, parameters, runs, core, corner_c):
     return per_window
 
 
-def budget_figures(environment, parameters, runs, core):
+def budget_figures(environment, parameters, runs):
     """Print the error budget by line at the cold and hot ends."""
     supply = {}
     for name, volts in (("low", SUPPLY_ENDS_V[0]), ("high", SUPPLY_ENDS_V[1]),
                         ("corner", environment["vdd"])):
-        # Take the run's figures at this supply, where I times the leg ratio is the leg current
+        # Take the run's figures at this supply, whose leg current is I times the leg ratio
         run = runs[(ROOM_C, volts)]
         supply[name] = float(model.frequency(run["capacitance"], parameters.threshold_v,
                                              run["leg"], run["delay"] * run["delay_share"]))
@@ -553,7 +543,8 @@ def tone_figures(parameters, corner_c, jitter_window):
     """Recover the tones at the corner's temperature over the sweep of count offsets."""
     # Trim the part at 27 C to the target count, within the codes' reach
     middle = 2.0 * float(parameters.frequency(ROOM_C)) * model.WINDOW_S
-    trimmed = min(max(model.TARGET_COUNT, middle * TRIM_REACH[0]), middle * TRIM_REACH[1])
+    trimmed = min(max(model.TARGET_COUNT, trim.count_at_code(middle, trim.CODE_MIN)),
+                  trim.count_at_code(middle, trim.CODE_MAX))
     count = trimmed * float(parameters.frequency(corner_c) / parameters.frequency(ROOM_C))
     counts_per_kelvin = count * model.sensitivity(parameters, corner_c)
     sweep = tone.tone_sweep(counts_per_kelvin, whole_count=int(round(count)),

@@ -5,6 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from thermo import trim
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
@@ -19,10 +21,9 @@ KIT_VBE_TEMPERATURES_C = (-20.0, 27.0, 125.0)
 KIT_VBE_V = (0.730, 0.665, 0.522)
 ARRAY_PITCH_UM = (7.0, 7.2)
 
-# Counter
-SYSTEM_CLOCK_HZ = 12.288e6
-WINDOW_S = 256 / SYSTEM_CLOCK_HZ
-TARGET_COUNT = 500.0
+# Counter window and the count that the trim aims at in it
+WINDOW_S = trim.NORMAL_WINDOW_S
+TARGET_COUNT = trim.DEFAULT_TARGET_COUNT * trim.NORMAL_WINDOW_S / trim.TEST_WINDOW_S
 
 # Lines of the error budget that the model takes from the plan, not from a run
 OFFSET_SIGMA_V = 0.35e-3       # the specification's limit on the op-amp offset sigma

@@ -116,7 +116,7 @@ This failure is not fixed yet. The supply bench on the extracted core at the slo
 
 This failure is only partly fixed. The CI run of commit c00ceec took 1912 s (31.9 minutes) on 8 cores, against 30 minutes, and 11014 CPU-s, within 12000. Its longest run, the top bench at the fast corner, took 663 CPU-s, against 600. The run of commit 64f0d3e, on the same benches, took 1693 s (28.2 minutes) with a longest run of 593 CPU-s, and the run of commit 79c2447 took 1720 s (28.7 minutes) with a longest run of 615 CPU-s. The 30 minutes now hold by less than the spread between runs, and the single run still misses 600 CPU-s. signoff starts the runs in the order of the specification's rows, so the 60 trim samples (7270 CPU-s) run first, and the top and startup runs, about 550 CPU-s each, follow on six of the eight cores. Three attempts shortened the long runs. The top bench went from two counted windows to one discarded and one counted window. Its discarded window now runs at 16 times the clock rate, which took the top bench at the typical corner from 698 to about 500 CPU-s. A largest step of 0.5 ns stalled the startup bench (see "Sharper oscillator edges stalled the bipolar transient"), and the KLU solver gave 580 CPU-s against 600 CPU-s for the top bench at the fast corner, run side by side. The rest of the top bench's time goes to the device models at steps of 0.2 ns over the counted window of 20.8 µs, which the specification fixes.
 
-A fourth attempt took the top bench to steps of at most 0.3 ns. Its runs on this machine gave the same counts (502 at tt, count error 0 at every corner) and took the fast corner from 615 to 553 CPU-s. The same steps stalled the startup bench at the fast corner ("Timestep too small" in an npn13G2 of the core at 19.5 µs), so the startup bench keeps 0.2 ns. The CI run of commit bf3492c, which adds the model, logic and flow benches and three faults, took 1760 s (29.3 minutes) and 11055 CPU-s, and its longest run, the startup bench at the fast corner, took 562 CPU-s. All three limits hold in that run, by less than the spread between runs.
+A fourth attempt took the top bench to steps of at most 0.3 ns. Its runs with `signoff sim signoff/thermo.toml top` at each corner, in a copy of commit 6280369, gave the same counts (502 at tt, count error 0 at every corner) and took the fast corner from 615 to 553 CPU-s. The same steps stalled the startup bench at the fast corner ("Timestep too small" in an npn13G2 of the core at 19.5 µs), so the startup bench keeps 0.2 ns. The CI run of commit bf3492c, which adds the model, logic and flow benches and three faults, took 1760 s (29.3 minutes) and 11055 CPU-s, and its longest run, the startup bench at the fast corner, took 562 CPU-s. All three limits hold in that run, by less than the spread between runs.
 
 ## Conversion misses its own table at 100 °C
 
@@ -141,7 +141,7 @@ In the logic bench's reload case, the tester raised test_mode two tck periods af
 
 ## Tone at a quarter of the sample rate locked on fractional counts
 
-A 12 kHz tone is a quarter of the 48 kS/s count rate. Without oscillator jitter, a mean count of a whole number plus a tenth makes the counts repeat every 20 windows (every 4 at an exact integer or a half), so the quantization error falls on the tone itself. The tone model then reads the 0.32 °C rms tone 15.7 % high or 7.4 % low in amplitude at 1.5 counts per kelvin. A random walk of 0.05 half-periods rms a window breaks the repeat and brings the worst of the sweep to 1.15 % and 0.99°. The model bench adds the jitter that its own noise runs estimate, about 0.03 half-periods a window, so the tone rows depend on that estimate. `tests/test_tone.py` keeps both cases without jitter as expected failures.
+A 12 kHz tone is a quarter of the 48 kS/s count rate. Without oscillator jitter, a mean count of a whole number plus a tenth makes the counts repeat every 20 windows (every 4 at an exact integer or a half), so the quantization error falls on the tone itself. Runs of `thermo.tone.tone_sweep` at 1.5 counts per kelvin and seed 1, made while the tone model was written, read the 0.32 °C rms tone 15.7 % high or 7.4 % low in amplitude without jitter. A random walk of 0.05 half-periods rms a window breaks the repeat and brought the worst of the sweep to 1.15 % and 0.99°. The model bench adds the jitter that its own noise runs estimate, about 0.03 half-periods a window, so the tone rows depend on that estimate. `tests/test_tone.py` keeps both cases without jitter as expected failures.
 
 ## Asynchronous clock groups removed the crossing bounds
 
@@ -154,3 +154,12 @@ The pattern test_logic.trim\[*/D found the eight trim registers in a netlist rea
 ## Oscillator clock root above the fanout limit
 
 With 100 µm between clock buffers, the root buffer of osc_clk drove 16 buffers against Liberty's limit of 8. With 50 µm no clock net is above the limit. The flow bench prints the final slew, capacitance and fanout violations as electrical_violations.
+
+## Test frame start taken from a metastable flop
+
+The first version of thermo_test detected the frame's start at test_mode's rise from the first stage of its synchroniser, which can be metastable when test_mode changes near a tck edge. A third flop (test_active) now follows the two synchroniser stages, and the frame starts from it, on the third rising tck edge after test_mode rises. The README's frame table counts from that edge.
+
+## Oscillator counters not reset when reset is low from time zero
+
+In a co-simulation deck whose rstn is low from t = 0 and whose oscillator stays stopped until reset releases, Icarus sees no falling edge of rst_n, so the oscillator-domain counters never reset and the count reads X. The counter of commit c00ceec shows the same. The top bench is not affected, since its oscillator toggles before reset releases, and the Icarus reset test drives a real falling edge. A bench that starts the oscillator later must give rstn a falling edge after t = 0.
+
