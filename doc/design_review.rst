@@ -39,7 +39,7 @@ Findings of the plan review
      - The error budget did not close (2.9 °C against 2.5 °C).
      - major
      - The budget is kept in fractional frequency at 125 °C, with the delay spread between corners held at 0.15 ns, each supply end at 0.075 % and the offset designed for 0.25 mV sigma.
-     - The README's error-budget table, which puts a measured figure beside each line, from the runs it names, and the model bench's breakdown by line (offset, mirror, delay, supply, ladder, leakage) at each corner, printed as ``budget_*_c`` in CI. The CI run of commit bf3492c gives totals of 1.93, 1.81 and 2.59 °C at tt, slow and fast, with the plan's allowances for the offset, mirror, delay and switch lines.
+     - The README's error-budget table, which puts a measured figure beside each line, from the runs it names, and the model bench's breakdown by line (offset, mirror, delay, supply, ladder, leakage) at each corner, printed as ``budget_*_c`` in CI. The CI run of commit 554b23e gives totals of 1.93, 1.81 and 2.59 °C at tt, slow and fast, with the plan's allowances for the offset, mirror, delay and switch lines.
    * - R6
      - A weak first stage needs 2.4 ns on a 9.8 mV/ns ramp, and a latch fired by a 3 µA pull-up moves 0.2 ns across the supply.
      - major
@@ -54,7 +54,7 @@ Findings of the plan review
      - A 0.32 °C tone is 0.38 counts peak, the window's response takes 10 % and 45° at 12 kHz, and an exact-integer count locks the quantizer.
      - major
      - Both oscillator edges are counted (about 500 per window). The model divides by the window's response, advances its delay and sweeps the fractional count.
-     - ``tests/test_tone.py``, with the demodulation at 500.000 and 500.37 counts for both tones and the window's response at 12 kHz (0.900 and -45°), and the tone rows of the model bench at each corner. Without jitter the 12 kHz tone locks at every tenth count offset, a listed expected failure. With the jitter from ``.noise`` the CI run of commit bf3492c gives at most 4.06 % and 0.80°.
+     - ``tests/test_tone.py``, with the demodulation at 500.000 and 500.37 counts for both tones and the window's response at 12 kHz (0.900 and -45°), and the tone rows of the model bench at each corner. Without jitter the 12 kHz tone locks at every tenth count offset, a listed expected failure. With the jitter from ``.noise`` the CI run of commit 554b23e gives at most 4.56 % and 0.80°.
    * - R9
      - A 12-bit counter wraps in a long test window of a fast part.
      - major
@@ -69,7 +69,7 @@ Findings of the plan review
      - The test logic has no reset, and a trim register reset to 0 runs the fast corner above its clock constraint.
      - minor
      - Every domain of the counter and the test-mode logic resets asynchronously, the trim register resets to code 128, and the flow constrains the oscillator clock at 30 MHz.
-     - The Icarus reset test of thermo_logic, with every clock stopped, and the flow bench. The CI run of commit bf3492c gives 0 unknown outputs, and setup and hold slacks of 27.974 and 0.105 ns.
+     - The Icarus reset test of thermo_logic, with every clock stopped, and the flow bench. The CI run of commit 554b23e gives 0 unknown outputs, and setup and hold slacks of 27.974 and 0.105 ns.
    * - R12
      - The operating-point numbers disagreed with the kit.
      - minor
@@ -92,12 +92,12 @@ Cases of the second review
      - Reset returns the trim register to the middle code and nothing reloads the stored code, so a slow part trimmed to about 0.83 of R reads more than 50 °C low after a power cycle.
      - major
      - thermo_test loads stored_code into the trim register after every reset, and the counter holds valid low until it has loaded and discards the window of the load.
-     - The logic bench's cases reload (trim, reset, read back) and tck_stopped, and the reset test, which checks that trim is 128 in reset. The CI run of commit bf3492c gives 0 failures and 0 unknown outputs.
+     - The logic bench's cases reload (trim, reset, read back) and tck_stopped, and the reset test, which checks that trim is 128 in reset. The CI run of commit 554b23e gives 0 failures and 0 unknown outputs.
    * - S2
      - The test port has no framing, so the trim register shifts on every tck and no code other than 0x00 and 0xFF stays constant through a window.
      - major
      - The frame starts at test_mode's rise, with the window start, the bit positions of tdi and tdo and a load-enable bit given in the README. tdi shifts into a shadow register, and the trim register takes the code only at a window boundary.
-     - The logic bench's cases hold_read and mid_window_load, and the planted fault ``tests/faults/trim_load_mid_window.patch``, which loads in mid-window and is caught with 28 failures in the CI run of commit bf3492c.
+     - The logic bench's cases hold_read and mid_window_load, and the planted fault ``tests/faults/trim_load_mid_window.patch``, which loads in mid-window and is caught with 28 failures in the CI run of commit 554b23e.
 
 Cases from the first transistor-level CI run
 --------------------------------------------
@@ -142,7 +142,7 @@ The first CI run of the whole sensor on transistors named the cases below. Figur
      - CI took 53.5 minutes and 17667 CPU-s, and single runs took about 22 minutes.
      - major
      - Each trim measurement counts two periods after the first, within 0.0036 % of a run ten times longer (``make trim-measurement``). The top bench runs one discarded window at 16 times the clock rate and one counted window. The configurations run side by side.
-     - ``scripts/bench_cpu.py`` at the end of ``make check``. The CI run of commit c00ceec took 31.9 minutes and 11014 CPU-s, with a longest run of 663 CPU-s (top bench, fast corner). The runs of commits 64f0d3e and 79c2447, on the same benches, took 28.2 and 28.7 minutes, with longest runs of 593 and 615 CPU-s. With the top bench at steps of 0.3 ns, the CI run of commit bf3492c took 29.3 minutes and 11055 CPU-s, with a longest run of 562 CPU-s (startup bench, fast corner).
+     - ``scripts/bench_cpu.py`` at the end of ``make check``. The CI run of commit c00ceec took 31.9 minutes and 11014 CPU-s, with a longest run of 663 CPU-s (top bench, fast corner). The runs of commits 64f0d3e and 79c2447, on the same benches, took 28.2 and 28.7 minutes, with longest runs of 593 and 615 CPU-s. With the top bench at steps of 0.3 ns, the CI run of commit 554b23e took 29.2 minutes and 11063 CPU-s, with a longest run of 557 CPU-s (startup bench, fast corner).
    * - V7
      - The resistor is rppd alone while the specification names rppd in series with rsil, and the reason stood only in the plan.
      - minor
@@ -185,14 +185,14 @@ Review of the plan for the drawn core, the model and the logic
      - A model that takes C from the drawn sizes misses the corners by about 10 %, since cap_cmim moves ±10 % and the ramp node carries device capacitance.
      - major
      - The model bench measures C at each corner as the probed charging current over the ramp's slope on the real ramp, takes I at the ramp's mean voltage from the extracted core at seven temperatures, and times td on the real ramp.
-     - model_agreement at every corner. The CI run of commit bf3492c gives 1.25, 0.80 and 1.69 °C against 0.5 °C, a constant 0.36 % that the block figures leave out, after five recorded attempts (design failures). The row stands in ``signoff/pending``. The planted fault ``tests/faults/timing_caps_sized_as_decoupling.patch`` moves C and fails tone_amplitude.
+     - model_agreement at every corner. The CI run of commit 554b23e gives 1.25, 0.80 and 1.69 °C against 0.5 °C, a constant 0.36 % that the block figures leave out, after five recorded attempts (design failures). The row stands in ``signoff/pending``. The planted fault ``tests/faults/timing_caps_sized_as_decoupling.patch`` moves C and fails tone_amplitude.
    * - W4
      - A trim register loaded from two clock domains loses the reload or corrupts a window.
      - major
      - The trim register lives in the system-clock domain and loads the stored code and, through a req/ack handshake, the tck shadow register. The counter discards its window on every load.
-     - The logic bench's cases tck_stopped and mid_window_load (loads at -128, -3, -2, -1 and 0 cycles from a window's end), and the flow's bounds on the handshake's crossings. The CI run of commit bf3492c gives 0 failures.
+     - The logic bench's cases tck_stopped and mid_window_load (loads at -128, -3, -2, -1 and 0 cycles from a window's end), and the flow's bounds on the handshake's crossings. The CI run of commit 554b23e gives 0 failures.
    * - W5
      - CI's time is set by the longest single run, not only by total CPU.
      - major
      - The top bench has one discarded and one counted window, and the configurations run side by side. The longest single runs are the top and startup benches.
-     - ``scripts/bench_cpu.py`` in CI, which prints each bench's CPU time and its longest run. In the CI run of commit c00ceec the top and startup runs started only after the 60 trim samples, since signoff starts runs in the order of the specification's rows, and the runs took 31.9, 28.2 and 28.7 minutes (case V6). With the model, logic and flow benches added and the top bench at steps of 0.3 ns, the CI run of commit bf3492c took 29.3 minutes, with a longest run of 562 CPU-s.
+     - ``scripts/bench_cpu.py`` in CI, which prints each bench's CPU time and its longest run. In the CI run of commit c00ceec the top and startup runs started only after the 60 trim samples, since signoff starts runs in the order of the specification's rows, and the runs took 31.9, 28.2 and 28.7 minutes (case V6). With the model, logic and flow benches added and the top bench at steps of 0.3 ns, the CI run of commit 554b23e took 29.2 minutes, with a longest run of 557 CPU-s.

@@ -72,18 +72,18 @@ The constraints put the oscillator clock at 30 MHz and the system and tester clo
 | reset | rst_n | each domain's reset synchroniser | 33.33 ns |
 | test mode | test_mode | test_logic.test_meta | 81.38 ns |
 
-The flow times the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners on parasitics extracted from the routed layout, with a 5 % derate on early and late paths. The CI run of commit bf3492c gave the figures below.
+The flow times the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners on parasitics extracted from the routed layout, with a 5 % derate on early and late paths. The CI run of commit 554b23e gave the figures below.
 
 | figure | slow | fast |
 |---|---|---|
 | setup slack | 27.974 ns | 31.242 ns |
 | hold slack | 0.250 ns | 0.105 ns |
 
-The layout holds 2791 cells without fill, with 50571 µm² of cells. The router leaves no DRC violation, the antenna check finds none, and no slew, capacitance or fanout limit is broken. The flow bench took 456 CPU-s in that run.
+The layout holds 2791 cells without fill, with 50571 µm² of cells. The router leaves no DRC violation, the antenna check finds none, and no slew, capacitance or fanout limit is broken. The flow bench took 465 CPU-s in that run.
 
 ## Results
 
-The table gives every row of the specification from the CI run of commit bf3492c (`.ci/run` on a clean clone). Its analog rows equal those of the runs of 79c2447, 64f0d3e and c00ceec. In that run ptat_core is extracted from its layout, and the oscillator, buffer and counter are schematics with estimated wire loads. A row with samples gives the worst of its 20 mismatch samples at each corner. signoff labels the sensor's rows "schematic", since the oscillator, buffer and counter have no layout, while their ptat_core is the extracted one (the trim and model benches print `netlist_extracted = 1` in every run). core_offset_sigma runs on ptat_core alone, extracted. The model rows come from the Python model on block figures that the model bench simulates at each corner. You find every figure in `build/signoff/*/report.json` and each run's log under `build/signoff/*/spec` after `make check`. The datasheet, `doc/datasheet.md`, gives the same figures with the main curves.
+The table gives every row of the specification from the CI run of commit 554b23e (`.ci/run` on a clean clone). Its analog rows equal those of the runs of 79c2447, 64f0d3e and c00ceec. In that run ptat_core is extracted from its layout, and the oscillator, buffer and counter are schematics with estimated wire loads. A row with samples gives the worst of its 20 mismatch samples at each corner. signoff labels the sensor's rows "schematic", since the oscillator, buffer and counter have no layout, while their ptat_core is the extracted one (the trim and model benches print `netlist_extracted = 1` in every run). core_offset_sigma runs on ptat_core alone, extracted. The model rows come from the Python model on block figures that the model bench simulates at each corner. You find every figure in `build/signoff/*/report.json` and each run's log under `build/signoff/*/spec` after `make check`. The datasheet, `doc/datasheet.md`, gives the same figures with the main curves.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -98,12 +98,12 @@ The table gives every row of the specification from the CI run of commit bf3492c
 | count_agreement | at most 1 count | 0 | 0 | 0 |
 | core_offset_sigma, signed v(a) - v(b), 20 samples | at most 0.35 mV | 0.274 mV | 0.272 mV | 0.279 mV |
 | model_agreement, model against transistors at -20, 27 and 125 °C | at most 0.5 °C | 1.25 °C, not met | 0.80 °C, not met | 1.69 °C, not met |
-| tone_amplitude, 400 Hz and 12 kHz, sweep of count offsets | at most 5 % | 1.97 % | 1.98 % | 4.06 % |
+| tone_amplitude, 400 Hz and 12 kHz, sweep of count offsets | at most 5 % | 1.97 % | 1.98 % | 4.56 % |
 | tone_phase, the same tones | at most 3° | 0.56° | 0.47° | 0.80° |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | |
 | flow_violations, flow_setup_slack, flow_hold_slack, worst of the slow and fast Liberty corners | 0 violations, at least 0 ns, at least 0 ns | 0, 27.974 ns, 0.105 ns | | |
 
-Four planted faults are caught in the same run. `tests/faults/dummies_on_steering.patch` fails supply_shift (0.99 to 1.93 °C), `tests/faults/timing_caps_sized_as_decoupling.patch` fails tone_amplitude at every corner (21.4 to 60.1 %), `tests/faults/trim_load_mid_window.patch` fails logic_bench (28 failures), and `tests/faults/layout_input_gate_on_a.patch` fails the core's LVS.
+Four planted faults are caught in the same run. `tests/faults/dummies_on_steering.patch` fails supply_shift (0.99 to 1.93 °C), `tests/faults/timing_caps_sized_as_decoupling.patch` fails tone_amplitude at every corner (21.4 to 59.9 %), `tests/faults/trim_load_mid_window.patch` fails logic_bench (28 failures), and `tests/faults/layout_input_gate_on_a.patch` fails the core's LVS.
 
 Rows that are not met are listed with their reasons in `signoff/pending`. model_agreement misses by a nearly constant 0.36 % of frequency after five recorded attempts (see `doc/failures.md`). The tone rows meet the specification's limits, but the 12 kHz tone misses the design target of 1 % and 0.5°.
 
@@ -118,9 +118,9 @@ Rows that are not met are listed with their reasons in `signoff/pending`. model_
 | jitter_estimate_window_halfperiods | 0.031 | 0.028 | 0.034 | the same, gathered over one window |
 | q1_sensitivity | -4.83 | -4.65 | -5.20 | reading per kelvin of Q1 alone, from the per-unit temperature map |
 | map_gradient_error_k | 0.021 K | 0.023 K | 0.018 K | 1 K gradient across the 24 units, against their mean |
-| tone_amp_err_pct, tone_phase_err_deg | 1.97 %, 0.56° | 1.98 %, 0.47° | 4.06 %, 0.80° | 0.32 °C rms at 400 Hz and 12 kHz, 200 ms at 48 kS/s, 10 count offsets and 4 start phases, seeded jitter |
+| tone_amp_err_pct, tone_phase_err_deg | 1.97 %, 0.56° | 1.98 %, 0.47° | 4.56 %, 0.80° | 0.32 °C rms at 400 Hz and 12 kHz, 200 ms at 48 kS/s, 10 count offsets and 4 start phases, seeded jitter |
 | hd3_db | -67.96 dB | -67.96 dB | -67.96 dB | 20 lg(1250 ppm/°C × 0.32 °C) |
-| hd3_cancellation_db | 33.1 dB | 33.4 dB | 27.3 dB | how far cancelling with the recovered tone lowers HD3, at the worst errors |
+| hd3_cancellation_db | 33.1 dB | 33.4 dB | 26.4 dB | how far cancelling with the recovered tone lowers HD3, at the worst errors |
 
 The noise runs also check that the rppd segment makes its thermal noise (ratio 1.000 to 4kTR at every corner). The budget by line is in the datasheet.
 
@@ -130,20 +130,20 @@ The plan holds the error after trim at 125 °C to lines of a budget. The table p
 
 | line | plan | measured | run |
 |---|---|---|---|
-| op-amp offset, sigma over 20 samples | 0.25 mV (0.65 °C as the worst of 20) | 0.274, 0.272 and 0.279 mV at tt, slow and fast | core_offset_sigma in the CI run of commit bf3492c, extracted core |
+| op-amp offset, sigma over 20 samples | 0.25 mV (0.65 °C as the worst of 20) | 0.274, 0.272 and 0.279 mV at tt, slow and fast | core_offset_sigma in the CI run of commit 554b23e, extracted core |
 | comparator and latch delay, change between corners | 0.47 °C (0.15 ns) | +0.23 °C (+0.15 ns) at slow and -0.05 °C (-0.21 ns) at fast, against tt | `make comparator-mismatch`, 20 samples a corner, extracted core |
 | comparator and latch delay, mismatch | not budgeted | sigma 0.25, 0.26 and 0.28 °C at tt, slow and fast | the same run |
-| each supply end, against 1.2 V at 27 °C | 0.3 °C | low end +0.11, +0.41 and +0.02 °C, high end -0.01, -0.01 and +0.02 °C at tt, slow and fast | supply bench in the CI run of commit bf3492c, code 128, extracted core |
+| each supply end, against 1.2 V at 27 °C | 0.3 °C | low end +0.11, +0.41 and +0.02 °C, high end -0.01, -0.01 and +0.02 °C at tt, slow and fast | supply bench in the CI run of commit 554b23e, code 128, extracted core |
 | trim switches, drift of R between 27 °C and the corner | 0.05 % (0.2 °C) | 0.011 % at slow, 0.030 % at fast | `signoff sim signoff/thermo.toml ladder --corner CORNER`, extracted core |
 | rppd coefficient between corners | 0.1 °C | 3.4 ppm/K between slow and tt, about 0.13 °C | `python3 scripts/run_deck.py bench/resistors.sp --corner CORNER` |
 | fixed conversion against its own table | not budgeted | 0.117 K at 100 °C | `python3 scripts/fit_conversion.py` |
 | trim measurement against a run ten times longer | not budgeted | 0.0036 % (about 0.015 °C) | `make trim-measurement` |
-| leakage of the ramp's off switches at 125 °C | part of 0.2 °C | 0.05, 0.01 and 0.22 °C at tt, slow and fast | model bench in the CI run of commit bf3492c |
-| all lines, systematic added and random in root-sum-square | 2.0 °C | 1.93, 1.81 and 2.59 °C at tt, slow and fast | model bench in the CI run of commit bf3492c, with the plan's allowances for offset, mirror, delay and switches (datasheet, "Error budget") |
+| leakage of the ramp's off switches at 125 °C | part of 0.2 °C | 0.05, 0.01 and 0.22 °C at tt, slow and fast | model bench in the CI run of commit 554b23e |
+| all lines, systematic added and random in root-sum-square | 2.0 °C | 1.93, 1.81 and 2.59 °C at tt, slow and fast | model bench in the CI run of commit 554b23e, with the plan's allowances for offset, mirror, delay and switches (datasheet, "Error budget") |
 
 ## Layout
 
-The drawn core takes 78614 µm² (ptat_core.area_um2 in the CI run of commit bf3492c). The kit's DRC deck finds no error, LVS matches the schematic, and `make rules` measures the latch-up (LU.b) and wide-metal spacing rules that the kit's deck leaves out. `scripts/plot_layout.py` draws the picture below from `build/layout/ptat_core.gds`.
+The drawn core takes 78614 µm² (ptat_core.area_um2 in the CI run of commit 554b23e). The kit's DRC deck finds no error, LVS matches the schematic, and `make rules` measures the latch-up (LU.b) and wide-metal spacing rules that the kit's deck leaves out. `scripts/plot_layout.py` draws the picture below from `build/layout/ptat_core.gds`.
 
 ![ptat_core layout](doc/ptat_core_layout.png)
 
@@ -173,22 +173,22 @@ Every row's limit holds at both crossings. The low supply end at the slow proces
 
 ## CI time
 
-The CI run of commit bf3492c took 1760 s (29.3 minutes) on 8 cores, from the start of `.ci/run` to its end, and its benches used 11055 CPU-s. Its longest single run was the startup bench at the fast corner, 562 CPU-s. The top bench now takes steps of at most 0.3 ns, which took its fast corner from 615 to 546 CPU-s. The startup bench keeps 0.2 ns, since 0.3 ns stalled its bipolar models at the fast corner. Earlier runs on the same analog benches took 31.9, 28.2 and 28.7 minutes, so the margin to 30 minutes is smaller than the spread between runs. `scripts/bench_cpu.py` printed the table below at the end of `make check`.
+The CI run of commit 554b23e took 1753 s (29.2 minutes) on 8 cores, from the start of `.ci/run` to its end, and its benches used 11063 CPU-s. Its longest single run was the startup bench at the fast corner, 557 CPU-s. The run of commit bf3492c, on the same benches, took 1760 s with a longest run of 562 CPU-s. The top bench now takes steps of at most 0.3 ns, which took its fast corner from 615 to 550 CPU-s. The startup bench keeps 0.2 ns, since 0.3 ns stalled its bipolar models at the fast corner. Earlier runs on the same analog benches took 31.9, 28.2 and 28.7 minutes, so the margin to 30 minutes is smaller than the spread between runs. `scripts/bench_cpu.py` printed the table below at the end of `make check`.
 
 | configuration | bench | runs | CPU-s |
 |---|---|---|---|
-| thermo | trim | 60 | 7126.2 |
-| thermo | startup | 3 | 1419.0 |
-| thermo | top | 3 | 1359.4 |
-| thermo | flow | 1 | 456.2 |
-| thermo | model | 3 | 157.4 |
-| thermo | supply | 3 | 127.0 |
-| thermo | loop | 3 | 37.1 |
-| thermo | current | 1 | 29.3 |
-| thermo | logic | 1 | 28.3 |
-| core | offset | 60 | 314.9 |
+| thermo | trim | 60 | 7139.8 |
+| thermo | startup | 3 | 1419.9 |
+| thermo | top | 3 | 1370.3 |
+| thermo | flow | 1 | 465.1 |
+| thermo | model | 3 | 148.7 |
+| thermo | supply | 3 | 123.8 |
+| thermo | loop | 3 | 35.3 |
+| thermo | current | 1 | 29.1 |
+| thermo | logic | 1 | 28.4 |
+| core | offset | 60 | 302.5 |
 
-The planted faults rerun their rows after the specification's rows, which took 170 s of the run for the sensor's three faults.
+The planted faults rerun their rows after the specification's rows, which took 160 s of the run for the sensor's three faults.
 
 ## Tools
 

@@ -74,7 +74,7 @@ The digital part, thermo_logic:
 
 ## Electrical characteristics
 
-The table gives every row of the specification from the CI run of commit bf3492c (`.ci/run` on a clean clone). A row with samples gives the worst of 20 mismatch samples at each corner. The corners are tt (typical, 1.2 V, 27 °C), slow (ss with worst-case resistor, capacitor and HBT, 1.08 V, -20 °C) and fast (ff with best-case passives, 1.32 V, 125 °C). "Transistors" means the whole circuit with the PTAT core extracted from its layout.
+The table gives every row of the specification from the CI run of commit 554b23e (`.ci/run` on a clean clone). A row with samples gives the worst of 20 mismatch samples at each corner. The corners are tt (typical, 1.2 V, 27 °C), slow (ss with worst-case resistor, capacitor and HBT, 1.08 V, -20 °C) and fast (ff with best-case passives, 1.32 V, 125 °C). "Transistors" means the whole circuit with the PTAT core extracted from its layout.
 
 | parameter | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ The table gives every row of the specification from the CI run of commit bf3492c
 | count at 27 °C and code 128 | 490 to 510 | 502 | | | transistors and counter |
 | counter count against half-periods in the same window | at most 1 | 0 | 0 | 0 | transistors and counter |
 | model against transistors, as temperature | at most 0.5 °C | 1.25 °C | 0.80 °C | 1.69 °C | model, not met |
-| 0.32 °C rms tone at 400 Hz and 12 kHz, amplitude error | at most 5 % | 1.97 % | 1.98 % | 4.06 % | model |
+| 0.32 °C rms tone at 400 Hz and 12 kHz, amplitude error | at most 5 % | 1.97 % | 1.98 % | 4.56 % | model |
 | the same tones, phase error | at most 3° | 0.56° | 0.47° | 0.80° | model |
 | op-amp offset sigma, 20 samples | at most 0.35 mV | 0.274 mV | 0.272 mV | 0.279 mV | extracted core |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
@@ -131,7 +131,7 @@ The count is the raw 20-bit sum over the window, saturating at 2^20 - 1. A tck o
 
 ## Error budget
 
-The model bench breaks the error after trim into lines at each corner. It computes each line as the reading error at -20 and 125 °C after the trim at 27 °C, from the block figures that it simulates at that corner. The offset, mirror, delay and ladder lines apply the allowances of the plan to the model. The leakage and supply lines come from the bench's own runs. The table gives the larger end of each line from the CI run of commit bf3492c.
+The model bench breaks the error after trim into lines at each corner. It computes each line as the reading error at -20 and 125 °C after the trim at 27 °C, from the block figures that it simulates at that corner. The offset, mirror, delay and ladder lines apply the allowances of the plan to the model. The leakage and supply lines come from the bench's own runs. The table gives the larger end of each line from the CI run of commit 554b23e.
 
 | line | kind | tt | slow | fast |
 |---|---|---|---|---|
@@ -166,7 +166,7 @@ The supply line of the model differs from the supply bench's figures on transist
 | resistor of rppd in series with rsil, sized so that their coefficients cancel | rppd alone | Both materials have positive coefficients in this kit (+152 and +3115 ppm/K in `make resistors`), so no series mix cancels them. The fixed conversion removes rppd's coefficient. |
 | model and transistors agree within 0.5 °C | 1.25, 0.80 and 1.69 °C at tt, slow and fast | The model's block figures leave out a charge of about 0.36 % of each half period, which the switches of the oscillator add. Five forms of the block figures were tried (design failures). |
 | stretch row, ±1.5 °C | 1.85 °C at one slow sample | The low supply end at the slow corner reads about 0.4 °C high, and its source in the oscillator is not found. |
-| tone design target of 1 % and 0.5° | 4.06 % and 0.80° at fast | The 12 kHz tone lies at a quarter of the sample rate, where the counter's quantization repeats, and only the oscillator's own jitter breaks it up. The locked limits of 5 % and 3° are met. |
+| tone design target of 1 % and 0.5° | 4.56 % and 0.80° at fast | The 12 kHz tone lies at a quarter of the sample rate, where the counter's quantization repeats, and only the oscillator's own jitter breaks it up. The locked limits of 5 % and 3° are met. |
 | the oscillator, buffer and logic drawn | schematics with estimated wire loads | Only the PTAT core is drawn and extracted. |
 
 Every unmet figure also stands in `signoff/pending` with its reason.

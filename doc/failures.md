@@ -116,7 +116,7 @@ This failure is not fixed yet. The supply bench on the extracted core at the slo
 
 This failure is only partly fixed. The CI run of commit c00ceec took 1912 s (31.9 minutes) on 8 cores, against 30 minutes, and 11014 CPU-s, within 12000. Its longest run, the top bench at the fast corner, took 663 CPU-s, against 600. The run of commit 64f0d3e, on the same benches, took 1693 s (28.2 minutes) with a longest run of 593 CPU-s, and the run of commit 79c2447 took 1720 s (28.7 minutes) with a longest run of 615 CPU-s. The 30 minutes now hold by less than the spread between runs, and the single run still misses 600 CPU-s. signoff starts the runs in the order of the specification's rows, so the 60 trim samples (7270 CPU-s) run first, and the top and startup runs, about 550 CPU-s each, follow on six of the eight cores. Three attempts shortened the long runs. The top bench went from two counted windows to one discarded and one counted window. Its discarded window now runs at 16 times the clock rate, which took the top bench at the typical corner from 698 to about 500 CPU-s. A largest step of 0.5 ns stalled the startup bench (see "Sharper oscillator edges stalled the bipolar transient"), and the KLU solver gave 580 CPU-s against 600 CPU-s for the top bench at the fast corner, run side by side. The rest of the top bench's time goes to the device models at steps of 0.2 ns over the counted window of 20.8 µs, which the specification fixes.
 
-A fourth attempt took the top bench to steps of at most 0.3 ns. Its runs with `signoff sim signoff/thermo.toml top` at each corner, in a copy of commit 6280369, gave the same counts (502 at tt, count error 0 at every corner) and took the fast corner from 615 to 553 CPU-s. The same steps stalled the startup bench at the fast corner ("Timestep too small" in an npn13G2 of the core at 19.5 µs), so the startup bench keeps 0.2 ns. The CI run of commit bf3492c, which adds the model, logic and flow benches and three faults, took 1760 s (29.3 minutes) and 11055 CPU-s, and its longest run, the startup bench at the fast corner, took 562 CPU-s. All three limits hold in that run, by less than the spread between runs.
+A fourth attempt took the top bench to steps of at most 0.3 ns. Its runs with `signoff sim signoff/thermo.toml top` at each corner, in a copy of commit 6280369, gave the same counts (502 at tt, count error 0 at every corner) and took the fast corner from 615 to 553 CPU-s. The same steps stalled the startup bench at the fast corner ("Timestep too small" in an npn13G2 of the core at 19.5 µs), so the startup bench keeps 0.2 ns. The CI run of commit bf3492c, which adds the model, logic and flow benches and three faults, took 1760 s (29.3 minutes) and 11055 CPU-s, and its longest run, the startup bench at the fast corner, took 562 CPU-s. The run of commit 554b23e took 1753 s (29.2 minutes) and 11063 CPU-s, with a longest run of 557 CPU-s. All three limits hold in both runs, by less than the spread between runs.
 
 ## Conversion misses its own table at 100 °C
 
@@ -129,11 +129,11 @@ This failure is not fixed. The model bench predicts f = 1 / (2 (C Vref / I + td)
 
 1. C from the ramp's slope over the middle half of the threshold with the current through the probe, I from the operating point at the ramp's mean voltage, and td from the threshold crossing to the other ramp's start. The model read 4.9 to 10.2 °C low. The leg node, about 60 fF in the extracted core, rides on the charging ramp and takes 14 % of the leg current, and each switch hands its charge to the next ramp.
 2. The leg current measured over whole periods in the same run (the leg ratio, 0.998 of the operating point, since the switching disturbs the mirror), and the delay weighted by the ramp's slope before the crossing. The model read 2.1 to 3.9 °C low.
-3. The delay weighted by the charge that the ramp gathers from the crossing to the opening of its own steering switch. The model read 1.02, 1.20 and 1.04 °C high at -20, 27 and 125 °C at tt. In the CI run of commit bf3492c, which keeps this form, it read 1.02, 1.25 and 1.04 °C high at tt, 0.80, 0.69 and 0.46 °C at slow and 0.77, 1.56 and 1.69 °C at fast.
+3. The delay weighted by the charge that the ramp gathers from the crossing to the opening of its own steering switch. The model read 1.02, 1.20 and 1.04 °C high at -20, 27 and 125 °C at tt. In the CI runs of commits bf3492c and 554b23e, which keep this form, it read 1.02, 1.25 and 1.04 °C high at tt, 0.80, 0.69 and 0.46 °C at slow and 0.77, 1.56 and 1.69 °C at fast.
 4. C as the charge through the probe from the ramp's start to its crossing. The model read up to 1.45 °C high, and the supply ends moved by 1.3 °C, since the charge integrates the switching spikes.
 5. The slope fitted over the upper half of the threshold. The model read from -2.9 to +0.3 °C.
 
-The bench keeps form 3, whose error is nearly constant over temperature (about 0.36 % of frequency), so it lies in a charge per half period that none of the block figures holds. The switches' injected charge is the likely source. A leg node held at a fixed voltage (a cascode in the oscillator) would remove the charge sharing that forms 2 and 3 correct for, but it changes the oscillator and every bench and was not tried. model_agreement stays in `signoff/pending` with its best figures, 1.25, 0.80 and 1.69 °C at tt, slow and fast in the CI run of commit bf3492c.
+The bench keeps form 3, whose error is nearly constant over temperature (about 0.36 % of frequency), so it lies in a charge per half period that none of the block figures holds. The switches' injected charge is the likely source. A leg node held at a fixed voltage (a cascode in the oscillator) would remove the charge sharing that forms 2 and 3 correct for, but it changes the oscillator and every bench and was not tried. model_agreement stays in `signoff/pending` with its best figures, 1.25, 0.80 and 1.69 °C at tt, slow and fast in the CI run of commit 554b23e.
 
 ## Tester frame started late after reset
 
