@@ -109,7 +109,7 @@ Rows that are not met are listed with their reasons in `signoff/pending`. model_
 
 ## Model
 
-`thermo/model.py` holds the model's equations and `thermo/tone.py` the counter's quantization and the tone demodulation. The model bench, `bench/model.py`, simulates at each corner the core's oscillator-leg current I(T) at the ramp's mean voltage at seven temperatures from -20 to 125 °C, and the whole oscillator at -20, 27 and 125 °C and at both supply ends at 27 °C, with a probe in the charging current. From those runs it takes the ramp capacitance C as the probe's current over the ramp's slope, the leg current over whole periods, and the comparator and latch delay td from the ramp's threshold crossing to the other ramp's start. It then predicts f(T) = 1 / (2 (C Vref / I + td)), compares it with the transistors, and prints the figures below. The delay is weighted by the share of the leg current that the ramp gathers during it.
+`thermo/model.py` holds the model's equations and `thermo/tone.py` the counter's quantization and the tone demodulation. The model bench, `bench/model.py`, simulates at each corner the core's oscillator-leg current I(T) at the ramp's mean voltage at seven temperatures from -20 to 125 °C, and the whole oscillator at -20, 27 and 125 °C and at both supply ends at 27 °C, with a probe in the charging current. From those runs it takes the ramp capacitance C as the probe's current over the ramp's slope, the leg current over whole periods, and the comparator and latch delay td from the ramp's threshold crossing to the other ramp's start. It then predicts f(T) = 1 / (2 (C Vref / I + td)), compares it with the transistors, and prints the figures below, here from the CI run of commit 554b23e. The delay is weighted by the share of the leg current that the ramp gathers during it.
 
 | figure | tt | slow | fast | how |
 |---|---|---|---|---|
