@@ -97,15 +97,29 @@ comparator-mismatch:
 	    --out build/comparator_mismatch/$$corner || exit 1; \
 	done
 
-.PHONY: model plots
+.PHONY: model model-mismatch plots
 
 # Run the model bench at one corner (CORNER=tt by default)
 CORNER ?= tt
 model:
 	cd $(ROOT) && signoff sim signoff/thermo.toml model --corner $(CORNER) --out build/model/$(CORNER)
 
+# Run the model bench on 8 mismatch samples at the slow corner, for its supply line by block
+model-mismatch:
+	cd $(ROOT) && signoff sim bench/model_mismatch.toml model --corner slow -j 3 \
+	  --out build/model_mismatch
+
 # Draw the datasheet's plots from a CI run's build folder, named by RUN
 # The plots need matplotlib, which CI does not install.
 RUN ?= local run
 plots:
 	cd $(ROOT) && python3 scripts/plot_datasheet.py $(BUILD) "$(RUN)"
+
+.PHONY: tone-dither-off
+
+# Sweep the tone rows with the dither off at each corner's model figures
+# The model bench writes tone_inputs.json into its run folder at each corner,
+# so run it first. The sweeps run with no jitter and with the estimate.
+tone-dither-off:
+	cd $(ROOT) && python3 scripts/tone_sweep.py --dither off \
+	  --out build/tone_dither_off/summary.json build/signoff/thermo

@@ -9,7 +9,12 @@ BKELVIN kelvin 0 V=temper+273.15
 .include start_values.inc
 .nodeset v(xtop.pgate)={vdd-0.52} v(xtop.xcore.a)={core_guess} v(xtop.xcore.b)={core_guess}
 + v(xtop.xcore.e24)={e24_guess}
-+ v(xtop.ibias)=0.45 v(xtop.rdy)={vdd}
++ v(xtop.ibias)=0.45 v(xtop.rdy)={vdd} v(xtop.iosc)=0.65 v(xtop.xosc.xramp.glevel)=0.2
++ v(xtop.xosc.xramp.gate1)={vdd} v(xtop.xosc.xramp.gate2)=0.2 v(xtop.xosc.xramp.steer1)=0
++ v(xtop.xosc.xramp.steer2)={vdd} v(xtop.xosc.xramp.reset1)={vdd} v(xtop.xosc.xramp.reset2)=0
++ v(xtop.xosc.above1)=0 v(xtop.xosc.above2)=0
++ v(xtop.xosc.xa1.first)={vdd} v(xtop.xosc.xa1.second)=0 v(xtop.xosc.xa1.third)={vdd}
++ v(xtop.xosc.xa2.first)={vdd} v(xtop.xosc.xa2.second)=0 v(xtop.xosc.xa2.third)={vdd}
 .param start_q={vdd} start_qb=0 start_ramp1=0 start_ramp2=0
 .ic v(xtop.xosc.q)={start_q} v(xtop.xosc.qb)={start_qb} v(xtop.xosc.ramp1)={start_ramp1} v(xtop.xosc.ramp2)={start_ramp2}
 

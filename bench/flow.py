@@ -92,8 +92,14 @@ def finish_slacks(report):
     section = re.search(r"^finish report_checks -path_delay min$(.*?)^={10,}$", report, re.M | re.S)
     if section is None:
         raise FlowError("the final report has no hold path section")
-    hold = last_number(rf"^\s*{NUMBER}\s+slack \((?:MET|VIOLATED)\)$", section[1],
-                       "the final worst hold slack")
+    # Take the least of the clock groups' paths, since the report lists one path per group
+    holds = re.findall(rf"^\s*{NUMBER}\s+slack \((?:MET|VIOLATED)\)$", section[1], re.M)
+    if not holds:
+        raise FlowError("no line for the final worst hold slack")
+    try:
+        hold = min(float(value) for value in holds)
+    except ValueError as error:
+        raise FlowError(f"can't read the final hold slacks {holds!r}") from error
     return setup, hold
 
 

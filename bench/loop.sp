@@ -1,5 +1,7 @@
 PTAT loop phase margin
 
+.include ../cells/relax_osc.sp
+
 .param code=128
 
 * supply through its source resistance
@@ -35,46 +37,39 @@ CWI iosc 0 10f
 CWB ibias 0 10f
 CWR rdy 0 5f
 
-* oscillator front end while C2 charges, as in relax_osc
-* The oscillator has no DC operating point, so the devices that load iosc and ibias are
-* repeated here in one half period. A free-running ramp spans 0 to vref whatever its
-* current, so its mean stays at vref/2 and holds iosc at a low impedance. The bench
-* holds the ramp there through 1 kohm.
+* oscillator, held in the half period in which C2 charges
+* The oscillator has no DC operating point. A low rdy would hold it too, but it turns both
+* steering devices off and leaves the leg without current, so the bench holds q high instead.
+* A free-running ramp spans the same voltages whatever its current, so ramp2 is held at its
+* mean. The oscillator's rdy comes from the bench, because at the slow corner source stepping
+* could not settle the start-up's rdy and the oscillator's reset gate, which it drives, at
+* once. The core's own rdy is still loaded and checked.
+XOSC iosc ibias vref rdyosc dith osc vdd 0 relax_osc
+VRDYO rdyoscsrc 0 {vdd}
+RRDYO rdyoscsrc rdyosc 1k
 
-* ramp held at its mean
-VRAMP rampsrc 0 {vref/2}
-RRAMP rampsrc ramp2 1k
-
-* latch outputs with q high, through their source resistance
+* latch state with q high and qb low, each through 1 kohm
+* A weaker hold let the operating point settle with the latch half over at the fast corner.
 VQ qsrc 0 {vdd}
-RQ qsrc q 1k
-RRESET qsrc reset1 1k
+RQ qsrc xosc.q 1k
+RQB 0 xosc.qb 1k
 
-* timing capacitors, steering switches and discharge switches
-XC1 ramp1 0 cap_cmim w=15.5u l=15.5u
-XC2 ramp2 0 cap_cmim w=15.5u l=15.5u
-XS1 ramp1 0 iosc 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XS2 ramp2 q iosc 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XD1 ramp1 reset1 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XD2 ramp2 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* charging ramp held at its mean, the other at ground
+* The discharge switch holds the other ramp at ground, but source stepping met it floating
+* between the pair's junctions at -20 C, so the bench holds it as well.
+VRAMP rampsrc 0 {vref/2}
+RRAMP rampsrc xosc.ramp2 1k
+RRAMP1 xosc.ramp1 0 1k
 
-* bias diode, its decoupling and both comparators
-XMB0 ibias ibias 0 0 sg13_lv_nmos w=4u l=2u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u
-XCB ibias 0 cap_cmim w=18u l=18u
-XA1 ramp1 vref above1 ibias vdd 0 osc_comparator
-XA2 ramp2 vref above2 ibias vdd 0 osc_comparator
+* dither line held low through its driver's resistance
+VDITHS dithsrc 0 0
+RDITH dithsrc dith 1k
 
-* threshold decoupling
-XCV vref 0 cap_cmim w=30u l=30u
-
-* estimated wire loads, as in relax_osc
-CFI iosc 0 5f
-CFB ibias 0 5f
-CFV vref 0 5f
-CFR1 ramp1 0 5f
-CFR2 ramp2 0 5f
-CFA1 above1 0 2f
-CFA2 above2 0 2f
+* output buffer and the counter's clock input, as in thermo_top
+XBUF osc clk_out vdd 0 osc_buffer
+CWO osc 0 5f
+XLOAD load_out clk_out vdd 0 sg13g2_buf_1
+CWL clk_out 0 20f
 
 * injection at the loop's opening, a series voltage and a shunt current
 * Both are zero at DC, so the loop stays closed for the operating point.
@@ -90,7 +85,13 @@ BKELVIN kelvin 0 V=temper+273.15
 .include start_values.inc
 .nodeset v(pgate)={vdd-0.52} v(amp_out)={vdd-0.52} v(xcore.a)={core_guess} v(xcore.b)={core_guess}
 + v(xcore.e24)={e24_guess}
-+ v(ibias)=0.45 v(rdy)={vdd} v(iosc)=0.25
++ v(ibias)=0.45 v(rdy)={vdd}
++ v(xosc.q)={vdd} v(xosc.qb)=0 v(xosc.ramp1)=0 v(xosc.ramp2)={vref/2}
++ v(xosc.xramp.steer1)=0 v(xosc.xramp.steer2)={vdd} v(xosc.xramp.reset1)={vdd}
++ v(xosc.xramp.reset2)=0 v(xosc.xramp.gate1)={vdd} v(xosc.xramp.gate2)=0.2
++ v(xosc.xramp.glevel)=0.2 v(iosc)=0.65 v(xosc.above1)=0 v(xosc.above2)=0
++ v(xosc.xa1.first)={vdd} v(xosc.xa1.second)=0 v(xosc.xa1.third)={vdd}
++ v(xosc.xa2.first)={vdd} v(xosc.xa2.second)=0 v(xosc.xa2.third)={vdd}
 
 .control
 set num_threads=1
@@ -100,6 +101,7 @@ optran 1 1 1 0 10u 0
 alterparam celsius=$temp
 reset
 save v(pgate) v(amp_out) i(vinject) v(vdd) v(kelvin) v(xcore.a) v(xcore.b) v(xcore.e24) v(iosc)
+save v(rdy) v(xosc.q) v(xosc.ramp2) i(vramp)
 
 setplot const
 let worst_pm = 360
@@ -126,7 +128,16 @@ foreach code 0 128 255
   echo offset_mv_code$code = $&offset_mv
   echo headroom_v_code$code = $&headroom_v
   echo Point code $code: oscillator leg at $&v(iosc) V
-  let op_ok = (current_ratio gt 0.7) & (current_ratio lt 1.3) & (abs(offset_mv) lt 1) & (headroom_v gt 0.15)
+
+  * oscillator held with rdy and q high and the leg's current into ramp2
+  let ramp_leg_ua = 1e6*i(vramp)
+  let held_ok = (v(rdy) gt 0.9*v(vdd)) & (v(xosc.q) gt 0.9*v(vdd)) & (ramp_leg_ua gt 1)
+  echo ramp_leg_ua_code$code = $&ramp_leg_ua
+  echo Point code $code: rdy at $&v(rdy) V and q at $&v(xosc.q) V with ramp2 at $&v(xosc.ramp2) V
+  if held_ok eq 0
+    echo Check failed: the oscillator at code $code is not held in its half period
+  end
+  let op_ok = (current_ratio gt 0.7) & (current_ratio lt 1.3) & (abs(offset_mv) lt 1) & (headroom_v gt 0.15) & held_ok
 
   if op_ok eq 0
     echo Check failed: the operating point at code $code is outside its check

@@ -22,8 +22,12 @@ RT2 0 trim2 1k
 RT1 0 trim1 1k
 RT0 0 trim0 1k
 
+* dither line held low through its driver's resistance
+VDITHS dithsrc 0 0
+RDITH dithsrc dith 1k
+
 * sensor and the counter's clock input
-XTOP vdd 0 vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk_out thermo_top
+XTOP vdd 0 vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 dith clk_out thermo_top
 XLOAD load_out clk_out vdd 0 sg13g2_buf_1
 CWL clk_out 0 20f
 

@@ -22,8 +22,11 @@ RT2 0 trim2 1k
 RT1 0 trim1 1k
 RT0 0 trim0 1k
 
+* dither enabled from the bench through its source resistance
+RDEN high dither_en 1k
+
 * sensor, with the root buffer of the counter's clock tree as its load
-XTOP vdd 0 vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 osc thermo_top
+XTOP vdd 0 vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 dith osc thermo_top
 XLOAD load_out osc vdd 0 sg13g2_buf_1
 CWL osc 0 20f
 
@@ -39,7 +42,7 @@ RSYS sysclk_source sysclk 100
 VRST rstn_source 0 PWL(0 0 0.2u 0 0.2001u {vdd})
 RRST rstn_source rstn 100
 
-* counter in Icarus
+* counter in Icarus, which drives the dither line
 .include counter_cosim.inc
 
 .include node_shunt.inc
@@ -47,7 +50,7 @@ RRST rstn_source rstn 100
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
-save v(osc) v(sysclk) v(valid) v(count10) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) v(kelvin) v(vdd) v(xtop.xcore.e24) v(xtop.xcore.a) v(xtop.xcore.b) v(xtop.pgate)
+save v(osc) v(sysclk) v(valid) v(count10) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) v(dith) v(kelvin) v(vdd) v(xtop.xcore.e24) v(xtop.xcore.a) v(xtop.xcore.b) v(xtop.pgate)
 
 * one analysis only, since the Icarus image can't be run twice
 * The counter discards the window that ends 258 sysclk rises after reset, and loads
@@ -57,7 +60,7 @@ save v(osc) v(sysclk) v(valid) v(count10) v(count9) v(count8) v(count7) v(count6
 tran 0.1n 22.7u 0 0.3n
 set wr_singlescale
 set wr_vecnames
-wrdata top_counter.txt v(osc) v(sysclk) v(valid) v(count10) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
+wrdata top_counter.txt v(osc) v(sysclk) v(valid) v(count10) v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) v(dith)
 .endc
 
 .include core_check.inc

@@ -15,7 +15,7 @@ from thermo.counting import CountingError, count_crossings  # noqa: E402
 
 DATA_FILE = "top_counter.txt"
 COUNT_BITS = 11
-COLUMNS = ["time", "osc", "sysclk", "valid"] + [f"count{bit}" for bit in reversed(range(COUNT_BITS))]
+COLUMNS = ["time", "osc", "sysclk", "valid"] + [f"count{bit}" for bit in reversed(range(COUNT_BITS))] + ["dith"]
 WINDOW_CYCLES = 256
 SYSTEM_CLOCK_HZ = 12.288e6
 
@@ -28,6 +28,11 @@ SAMPLE_LATENCY = 2
 
 # A logic level must lie this close to a rail, as a share of vdd.
 RAIL_MARGIN = 0.1
+
+# The dither pulse rises this soon after the counted window's opening sample,
+# as a share of the sysclk period, and stays high for at most this many cycles.
+DITH_DELAY = 0.25
+DITH_CYCLES_MAX = 255
 
 
 class RecordError(ValueError):
@@ -60,9 +65,15 @@ def read_record(path):
         raise RecordError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} numbers")
     if not np.all(np.isfinite(data)):
         raise RecordError(f"{path} holds a value that is not finite")
-    if not np.all(np.diff(data[:, 0]) > 0):
-        raise RecordError(f"the time in {path} does not increase strictly")
-    return dict(zip(COLUMNS, data.T))
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise RecordError(f"the time in {path} goes back")
+
+    # Keep the last row of each time that ngspice writes more than once
+    # The counter's digital events can give several rows at one time, and the last holds the
+    # state after them.
+    last = np.append(steps > 0, True)
+    return dict(zip(COLUMNS, data[last].T))
 
 
 def edges(time, signal, threshold):
@@ -98,6 +109,33 @@ def read_count(record, when, vdd):
             raise RecordError(f"count{bit} is {level:.3f} V at {when * 1e6:.4f} us, between the rails")
         value |= int(level > vdd / 2) << bit
     return value
+
+
+def check_dith(record, threshold, start, stop, period):
+    """Check that one dith pulse lies inside the counted window from its opening sample.
+
+    The bench's counted window is the first one after reset, whose number (196) is not
+    zero, so a window without a pulse is an error here.
+    """
+    time = record["time"]
+    rises, falls = edges(time, record["dith"], threshold)
+    inside = rises[(rises > start - period / 2) & (rises < stop)]
+    if inside.size != 1:
+        raise RecordError(f"dith rises {inside.size} times in the counted window, not once")
+    rise = inside[0]
+    later = falls[falls > rise]
+    if not later.size:
+        raise RecordError(f"dith rises at {rise * 1e6:.4f} us and never falls")
+    fall = later[0]
+    if not start <= rise <= start + DITH_DELAY * period:
+        raise RecordError(f"dith rises {(rise - start) * 1e9:.2f} ns after the counted window's "
+                          f"opening sample, not within {DITH_DELAY * period * 1e9:.1f} ns")
+    cycles = (fall - rise) / period
+    if fall >= stop or cycles > DITH_CYCLES_MAX + DITH_DELAY:
+        raise RecordError(f"dith falls {(fall - stop) * 1e9:.2f} ns after the counted window's "
+                          f"closing sample, after {cycles:.2f} cycles")
+    print(f"dith high for {cycles:.2f} cycles from {(rise - start) * 1e9:.2f} ns after the "
+          f"opening sample, {(stop - fall) * 1e9:.1f} ns before the closing one", flush=True)
 
 
 def judge(record, vdd):
@@ -155,6 +193,9 @@ def judge(record, vdd):
     count = read_count(record, last_middle, vdd)
     print(f"window {start * 1e6:.4f} to {stop * 1e6:.4f} us: counter {count}, "
           f"oscillator {half_periods} half-periods", flush=True)
+
+    # Check that the dither pulse lies inside the counted window
+    check_dith(record, threshold, start, stop, period)
     return count, half_periods
 
 

@@ -124,10 +124,14 @@ RSUP supply vdd 2
 VREFS refsrc 0 {{vref}}
 RREF refsrc vref 10k
 
+* dither line held low through its driver's resistance
+VDITHS dithsrc 0 0
+RDITH dithsrc dith 1k
+
 * trim register outputs
 {trim_sources}
 * sensor and the counter's clock input
-XTOP vdd 0 vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk_out thermo_top
+XTOP vdd 0 vref trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 dith clk_out thermo_top
 XLOAD load_out clk_out vdd 0 sg13g2_buf_1
 CWL clk_out 0 20f
 
@@ -140,6 +144,14 @@ BKELVIN kelvin 0 V=temper+273.15
 + v(xtop.xcore.b)={{(core_guess+coreshift)*(1-ramp)}}
 + v(xtop.xcore.e24)={{e24_guess*(1-ramp)}}
 + v(xtop.ibias)={{0.45*(1-ramp)}} v(xtop.rdy)={{vdd*(1-ramp)}}
++ v(xtop.iosc)={{0.65*(1-ramp)}} v(xtop.xosc.xramp.glevel)={{0.2*(1-ramp)}}
++ v(xtop.xosc.xramp.gate1)={{vdd*(1-ramp)}} v(xtop.xosc.xramp.gate2)={{0.2*(1-ramp)}}
++ v(xtop.xosc.xramp.steer1)=0 v(xtop.xosc.xramp.steer2)={{vdd*(1-ramp)}}
++ v(xtop.xosc.xramp.reset1)={{vdd*(1-ramp)}} v(xtop.xosc.xramp.reset2)=0
++ v(xtop.xosc.above1)=0 v(xtop.xosc.above2)=0
++ v(xtop.xosc.xa1.first)={{vdd*(1-ramp)}} v(xtop.xosc.xa1.second)=0
++ v(xtop.xosc.xa1.third)={{vdd*(1-ramp)}} v(xtop.xosc.xa2.first)={{vdd*(1-ramp)}}
++ v(xtop.xosc.xa2.second)=0 v(xtop.xosc.xa2.third)={{vdd*(1-ramp)}}
 .ic v(xtop.xosc.q)={{vdd*(1-ramp)}} v(xtop.xosc.qb)=0 v(xtop.xosc.ramp1)=0 v(xtop.xosc.ramp2)=0
 .end
 """

@@ -29,7 +29,7 @@ Findings of the plan review
      - A failed operating point silently becomes a transient one, and the loop bench then prints a phase margin for a railed op-amp.
      - major
      - Every deck turns the fallback off (``optran 1 1 1 0 10u 0``), sets ``.nodeset`` on the gate line and nodes a and b, and checks the core current, v(a) - v(b) and the op-amp output before it uses the operating point. A failed check prints a failing value or an error, which voids the run.
-     - The checks in ``bench/core_check.inc`` and ``bench/loop.sp``. The loop bench also refuses a loop gain whose phase at 1 Hz is more than 90° from zero, which is positive feedback at a false balance. The planted fault ``tests/faults/opamp_inputs_swapped.patch`` must make the loop row fail. A planted copy of the loop deck that can't converge is not built yet.
+     - The checks in ``bench/core_check.inc`` and ``bench/loop.sp``. The loop bench also refuses a loop gain whose phase at 1 Hz is more than 90° from zero, which is positive feedback at a false balance. No planted fault aims at the loop row, and a planted copy of the loop deck that can't converge is not built yet.
    * - R4
      - R·C spans 0.81 to 1.21 of typical, so the fast corner needs more than the ±20 % trim range, and one step leaves 0.69 °C of residue at 125 °C.
      - major
@@ -196,3 +196,64 @@ Review of the plan for the drawn core, the model and the logic
      - major
      - The top bench has one discarded and one counted window, and the configurations run side by side. The longest single runs are the top and startup benches.
      - ``scripts/bench_cpu.py`` in CI, which prints each bench's CPU time and its longest run. In the CI run of commit c00ceec the top and startup runs started only after the 60 trim samples, since signoff starts runs in the order of the specification's rows, and the runs took 31.9, 28.2 and 28.7 minutes (case V6). With the model, logic and flow benches added and the top bench at steps of 0.3 ns, the CI run of commit 554b23e took 29.2 minutes, with a longest run of 557 CPU-s.
+
+Review of the delivered sensor, and of the plan for the dither and the block-run model
+--------------------------------------------------------------------------------------
+
+The figures in this table come from `signoff sim` runs of each bench at each corner on the cells of this change, made while it was designed, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - At 12 kHz, a quarter of the sample rate, the residues repeat every four windows when the mean count's fraction is near 0, 0.25, 0.5 or 0.75, and the old sweep (tone phase 0° only, fractions in steps of 0.1, the exact integer set apart) read 4.56 % where the worst case reaches 11 % and 7°.
+     - blocker
+     - A subtractive dither. The logic draws d[n] from a 16-bit LFSR for each window, the oscillator's dither leg adds about 1/300 of the charging current for the first d[n] system clock cycles, and the recovery fits the step s, a term for windows with a pulse, the mean and the tone together and subtracts d[n]·s. The tone rows now run over tone phases 0 to 90° in steps of 11.25°, fractions 0 to 0.95 in steps of 0.05, start phases 0.125 and 0.375 and seeds 1 to 4, at the trimmed count at -20, 27 and 125 °C of each corner, with no jitter and with the ``.noise`` estimate.
+     - tone_amplitude and tone_phase at every corner, worst 4.05 %, 4.11 % and 4.01 % and 2.22°, 1.94° and 2.10° at tt, slow and fast. ``make tone-dither-off`` runs the same sweep with the dither off, which misses by 70 to 88 % at 12 kHz without jitter and by up to 5.3 % with the jitter estimate. ``tests/test_tone.py`` holds the recovery's known answers.
+   * - M1
+     - The model took C, td and the leg ratio from the runs that it was compared with, so its agreement proved nothing.
+     - major
+     - The model bench takes I from the core's leg into a ramp held at vref/2, C, V_start and V_fire from a ramp bench whose latch is set and reset from a bench clock and whose charging current comes from a bench PMOS leg, and td from relax_osc on the same bench leg. It compares the result with the whole circuit at -20, 10, 27, 75 and 125 °C at 1.2 V.
+     - model_agreement, 0.53, 0.53 and 0.40 °C at tt, slow and fast. The row stays in ``signoff/pending`` after the recorded tries in the design failures.
+   * - M2
+     - The model missed by a constant 0.36 %, the size of a 1.4 mV step at the start of each ramp.
+     - major
+     - The half period is C (V_fire - V_start) / I + td, with V_start the ramp's fitted line where its steering line rises and V_fire the same line at the crossing of vref. The first block runs showed the step was 62 mV in the sensor against 27 mV in the ramp bench, because iosc followed the ramp and kicked the cascode's gate line. The steering pair now holds iosc fixed, and the start step is about -10 mV in both.
+     - model_agreement, as above. ``tests/test_model.py`` checks the half period on known answers, a V_start that is not zero included.
+   * - M3
+     - The budget's delay spread was typed in as 0.15 ns while the runs gave 0.21 ns, and the typical VBE was used at every corner.
+     - minor
+     - The budget's corner line is now the model itself, built from the corner's block runs, read through the fixed conversion, which holds the delay, capacitor and resistor shape of that corner. The array map solves the units from Q1's VBE in the corner's own core runs. The offset line keeps the specification's sigma and the mirror and ladder lines the plan's allowances, which the offset and ladder benches measure, and each line prints its source.
+     - The model bench's ``budget_*`` figures, which add to 2.00, 2.70 and 2.06 °C at tt, slow and fast.
+   * - C1
+     - The NMOS steering switches had about 0.1 V of overdrive at the slow corner, 1.08 V and -20 °C, and the slow corner's low supply end read 0.41 °C high.
+     - major
+     - A PMOS pair in saturation steers the current at iosc, which it holds near 0.7 V at a gate level that follows neither the ramp nor the supply. The model's supply line prints each block's share. The model bench prints each device's drain-source voltage against its saturation voltage at the corner's own temperature and supply.
+     - supply_shift, 0.053, 0.060 and 0.088 °C at tt, slow and fast. The model bench's ``headroom_spare_v`` at the slow corner, 0.062 V for the steering device, 0.128 V for the leg and 0.191 V for the core pair (steering_margin in ``signoff/pending``). The planted fault ``tests/faults/dummies_on_steering_pair.patch`` fails supply_shift.
+   * - C2
+     - The loop bench held a hand copy of the oscillator's front end that had drifted from relax_osc.
+     - major
+     - The loop bench instantiates relax_osc, held in the half period in which C2 charges, with ramp2 at vref/2 and ramp1 at ground through the bench, and the oscillator's rdy from the bench.
+     - loop_phase_margin at every corner, 66.6°, 71.3° and 61.3° at tt, slow and fast.
+   * - X1
+     - A coarse dither leaves the residues on a lattice of its step, and sixteen steps of 1/8 still miss by 18 % without jitter.
+     - major
+     - The step is fine, 1/230 to 1/100 of a half-period a cycle over the corners and temperatures, from 256 levels, and the sweep is judged with no jitter as well.
+     - ``tests/test_tone.py`` keeps the two-level and sixteen-level schemes as listed misses beside the fine-step case, and the model bench prints ``dither_step_*`` at each corner.
+   * - X4
+     - CI had no time left for the additions.
+     - major
+     - The sweep is vectorised (about 1 CPU-s a sweep), the dither-off figure is a make target, and each addition reports its CPU time.
+     - ``scripts/bench_cpu.py`` in CI, whose figures the README gives for each CI run.
+   * - X5
+     - With the dither off the reading would lose the mean step that the trim read holds.
+     - minor
+     - With dither_en low or in test mode the logic alternates 127 and 128, so every mode has the mean 127.5. The dither leg's devices have equal fingers, so its share of the charging current stays within a few percent over temperature, and the mean dither is a gain that the trim removes.
+     - The logic bench's alternation cases. The model bench runs relax_osc with the dither line low, high and toggled at 27 °C at every corner and prints the mean frequency of the random sequence against the alternating mean (``dither_mode_difference_pct``, under 0.00001 % at tt), and the budget's dither line.
+

@@ -51,24 +51,31 @@ set_false_path -hold -from [get_clocks tck] -to $handshake_into_system
 set_false_path -hold -from [get_clocks sys_clk] -to $handshake_into_tester
 
 # Bound the asynchronous inputs
-# Each domain releases the reset through its own two-stage synchroniser, and
-# test_mode enters the tester clock through one. The input delays only name
-# a reference clock, since the bounds replace their checks.
+# Each domain releases the reset through its own two-stage synchroniser.
+# test_mode enters the tester clock and the system clock through one each,
+# and dither_en enters the system clock through one. The input delays only
+# name a reference clock, since the bounds replace their checks. The tester
+# and system clocks have the same period, so test_mode's bound holds for both.
 set reset_input [get_ports rst_n]
 set test_input [get_ports test_mode]
+set dither_input [get_ports dither_en]
 set_input_delay -clock sys_clk 0.0 $reset_input
 set_input_delay -clock tck 0.0 $test_input
+set_input_delay -clock sys_clk 0.0 $dither_input
 set_max_delay -ignore_clock_latency $osc_period -from $reset_input
 set_max_delay -ignore_clock_latency $tck_period -from $test_input
-set_false_path -hold -from [list $reset_input $test_input]
+set_max_delay -ignore_clock_latency $sys_period -from $dither_input
+set_false_path -hold -from [list $reset_input $test_input $dither_input]
 
 # Drive the inputs and load the outputs
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Budget the system-clock ports
+# dith drives the oscillator's dither leg, and dither[*] carries the number of
+# the window on count[*].
 set system_inputs [get_ports {stored_code[*]}]
-set system_outputs [get_ports {count[*] valid trim[*]}]
+set system_outputs [get_ports {count[*] valid dither[*] dith trim[*]}]
 set_input_delay -clock sys_clk -max [expr {0.2 * $sys_period}] $system_inputs
 set_input_delay -clock sys_clk -min 0.0 $system_inputs
 set_output_delay -clock sys_clk -max [expr {0.2 * $sys_period}] $system_outputs

@@ -10,8 +10,13 @@ module thermo_counter #(
     input  logic        osc_clk,
     input  logic        sys_clk,
     input  logic        rst_n,
+    // Dither enable, synchronous to sys_clk
+    input  logic        dither_en,
     output logic [10:0] count,
     output logic        valid,
+    // Number of the window on count, and the oscillator's dither leg
+    output logic [7:0]  dither,
+    output logic        dith,
     // Discard request and Gray buses for the test logic
     input  logic        discard,
     output logic [19:0] rise_gray,
@@ -20,6 +25,13 @@ module thermo_counter #(
 
   localparam int unsigned WIDTH = 20;
   localparam logic [10:0] COUNT_MAX = 11'd2047;
+  localparam logic [15:0] LFSR_SEED = 16'hACE1;
+  localparam logic [15:0] LFSR_TAPS = 16'hB400;
+  localparam logic [7:0] LOW_NUMBER = 8'd127;
+  localparam logic [7:0] HIGH_NUMBER = 8'd128;
+
+  // Window phase of the edge that samples the buses for the capture at phase 255
+  localparam logic [7:0] SAMPLE_PHASE = 8'd253;
 
   // Convert between binary and Gray code
   function automatic logic [WIDTH-1:0] to_gray(input logic [WIDTH-1:0] binary);
@@ -29,6 +41,14 @@ module thermo_counter #(
   function automatic logic [WIDTH-1:0] to_binary(input logic [WIDTH-1:0] gray);
     for (int i = 0; i < WIDTH; i++) begin
       to_binary[i] = ^(gray >> i);
+    end
+  endfunction
+
+  // Advance the Galois LFSR by one window's eight steps
+  function automatic logic [15:0] lfsr_advance(input logic [15:0] state);
+    lfsr_advance = state;
+    for (int step = 0; step < 8; step++) begin
+      lfsr_advance = (lfsr_advance >> 1) ^ (lfsr_advance[0] ? LFSR_TAPS : 16'h0000);
     end
   endfunction
 
@@ -141,6 +161,42 @@ module thermo_counter #(
     else discard_delay <= discard;
   end
 
+  // Draw each window's number
+  // The number changes on the edge before the window's opening sample, where the pulse is
+  // low whatever the number. The LFSR steps in every mode, so window n after reset always
+  // has the same number, and with the dither off the numbers alternate 127 and 128. The
+  // closing window's number is kept until its count loads, three edges after the next draw.
+  logic [15:0] lfsr;
+  logic        alternate;
+  logic [7:0]  number;
+  logic [7:0]  closing_number;
+  wire number_step = (window_phase == SAMPLE_PHASE - 8'd1);
+  wire [15:0] lfsr_next = lfsr_advance(lfsr);
+
+  always_ff @(posedge sys_clk or negedge sys_reset_n) begin
+    if (!sys_reset_n) begin
+      lfsr           <= LFSR_SEED;
+      alternate      <= 1'b0;
+      number         <= '0;
+      closing_number <= '0;
+    end else if (number_step) begin
+      lfsr           <= lfsr_next;
+      alternate      <= !alternate;
+      number         <= dither_en ? lfsr_next[7:0] : (alternate ? HIGH_NUMBER : LOW_NUMBER);
+      closing_number <= number;
+    end
+  end
+
+  // Drive the dither leg for the first cycles of the counted window
+  // The pulse rises on the edge that samples the buses for the opening capture and falls
+  // the number of cycles later, at most 255, so it lies wholly inside the counted window.
+  wire [7:0] pulse_cycle = window_phase - SAMPLE_PHASE;
+
+  always_ff @(posedge sys_clk or negedge sys_reset_n) begin
+    if (!sys_reset_n) dith <= 1'b0;
+    else dith <= (pulse_cycle < number);
+  end
+
   // Load the count, discarding the first window and any marked one
   logic primed;
 
@@ -152,6 +208,7 @@ module thermo_counter #(
       window_dirty <= 1'b0;
       count        <= '0;
       valid        <= 1'b0;
+      dither       <= '0;
     end else begin
       valid <= 1'b0;
       if (window_end) begin
@@ -160,8 +217,9 @@ module thermo_counter #(
         primed       <= 1'b1;
         window_dirty <= 1'b0;
         if (primed && !window_dirty && !discard_delay) begin
-          count <= (window_sum > {10'd0, COUNT_MAX}) ? COUNT_MAX : window_sum[10:0];
-          valid <= 1'b1;
+          count  <= (window_sum > {10'd0, COUNT_MAX}) ? COUNT_MAX : window_sum[10:0];
+          dither <= closing_number;
+          valid  <= 1'b1;
         end
       end else if (discard_delay) begin
         window_dirty <= 1'b1;

@@ -60,8 +60,9 @@ def frequency_plot(spec, out, run):
     for corner in CORNERS:
         values = figures(spec / "model" / corner / "command.log")
         curve = [(t, values[f"f_model_curve_{temperature_key(t)}c_mhz"])
-                 for t in (-20, 5, 27, 50, 75, 100, 125)]
-        points = [(t, values[f"f_transistor_{temperature_key(t)}c_mhz"]) for t in (-20, 27, 125)]
+                 for t in (-20, 10, 27, 50, 75, 100, 125)]
+        points = [(t, values[f"f_transistor_{temperature_key(t)}c_mhz"])
+                  for t in (-20, 10, 27, 75, 125)]
         axis.plot(*zip(*curve), color=COLOURS[corner], label=f"{corner}, model")
         axis.plot(*zip(*points), "o", color=COLOURS[corner], label=f"{corner}, transistors")
     axis.set_xlabel("temperature (°C)")

@@ -55,8 +55,8 @@ def test_committed_coefficients_match_their_table():
         assert getattr(refit, name) == pytest.approx(getattr(conversion, name), rel=1e-9)
 
 
-# The extracted core's table rises faster than a parabola between 100 and 125 C, and the
-# row at 100 C misses by 0.117 K. This miss is listed in signoff/pending.
+# The extracted core's table rises faster than a parabola between 75 and 125 C, and the
+# row at 100 C misses by 0.119 K. This miss is listed in signoff/pending.
 @pytest.mark.xfail(strict=True, reason="listed miss conversion_residual in signoff/pending")
 def test_committed_coefficients_follow_every_row():
     # Check every row

@@ -110,6 +110,15 @@ def test_finish_slacks():
     assert flow.finish_slacks(FINISH_REPORT) == (28.16, 0.10)
 
 
+@pytest.mark.parametrize("first, second", [("0.11", "0.10"), ("0.10", "0.11")])
+def test_finish_hold_slack_is_the_least_of_the_clock_groups(first, second):
+    text = FINISH_REPORT.replace(
+        "                                  0.10   slack (MET)\n",
+        f"                                  {first}   slack (MET)\n"
+        f"                                  {second}   slack (MET)\n")
+    assert flow.finish_slacks(text) == (28.16, 0.10)
+
+
 def test_finish_hold_section_missing():
     text = FINISH_REPORT.replace("report_checks -path_delay min", "report_checks -unconstrained")
     with pytest.raises(flow.FlowError, match="hold path section"):

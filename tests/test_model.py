@@ -12,22 +12,36 @@ def typical_parameters(**changes):
     """Return block figures shaped like the typical corner's."""
     temperatures = (-20.0, 5.0, 27.0, 50.0, 75.0, 100.0, 125.0)
     settings = dict(
-        threshold_v=0.4,
         current_temperatures_c=temperatures,
         currents_a=[4.0e-6 * (t + 273.15) / 300.15 for t in temperatures],
-        run_temperatures_c=(-20.0, 27.0, 125.0),
+        block_temperatures_c=(-20.0, 27.0, 125.0),
         capacitances_f=(385e-15, 385e-15, 385e-15),
+        start_v=(0.0, 0.0, 0.0),
+        fire_v=(0.4, 0.4, 0.4),
         delays_s=(3.4e-9, 3.1e-9, 2.6e-9))
     settings.update(changes)
     return model.Parameters(**settings)
 
 
 def test_half_period_and_frequency_of_known_values():
-    # 0.4 pF to 0.4 V at 4 uA takes 40 ns, plus 2 ns of delay
-    half = model.half_period(0.4e-12, 0.4, 4e-6, 2e-9)
+    # 0.4 pF from 0 to 0.4 V at 4 uA takes 40 ns, plus 2 ns of delay
+    half = model.half_period(0.4e-12, 0.0, 0.4, 4e-6, 2e-9)
     print(f"half period {half * 1e9:.3f} ns")
     assert half == pytest.approx(42e-9, rel=1e-12)
-    assert model.frequency(0.4e-12, 0.4, 4e-6, 2e-9) == pytest.approx(1 / 84e-9, rel=1e-12)
+    assert model.frequency(0.4e-12, 0.0, 0.4, 4e-6, 2e-9) == pytest.approx(1 / 84e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("start_v, expected_s", [(0.02, 40e-9), (-0.01, 43e-9)])
+def test_half_period_counts_the_swing_from_a_start_that_is_not_zero(start_v, expected_s):
+    # A ramp that starts 20 mV up swings 0.38 V, 38 ns at 4 uA into 0.4 pF, plus 2 ns
+    half = model.half_period(0.4e-12, start_v, 0.4, 4e-6, 2e-9)
+    print(f"start {start_v * 1e3:+.0f} mV: half period {half * 1e9:.3f} ns")
+    assert half == pytest.approx(expected_s, rel=1e-12)
+
+
+def test_a_start_above_the_fire_level_fails():
+    with pytest.raises(model.ModelError):
+        model.half_period(0.4e-12, 0.41, 0.4, 4e-6, 2e-9)
 
 
 def test_ramp_capacitance_from_slope():
@@ -42,8 +56,10 @@ def test_delta_vbe_at_27_c():
 
 
 @pytest.mark.parametrize("arguments", [
-    (0.0, 0.4, 4e-6, 2e-9), (-0.4e-12, 0.4, 4e-6, 2e-9), (0.4e-12, 0.4, 0.0, 2e-9),
-    (0.4e-12, math.nan, 4e-6, 2e-9), (0.4e-12, 0.4, 4e-6, math.inf), ([], 0.4, 4e-6, 2e-9)])
+    (0.0, 0.0, 0.4, 4e-6, 2e-9), (-0.4e-12, 0.0, 0.4, 4e-6, 2e-9),
+    (0.4e-12, 0.0, 0.4, 0.0, 2e-9), (0.4e-12, 0.0, math.nan, 4e-6, 2e-9),
+    (0.4e-12, math.nan, 0.4, 4e-6, 2e-9), (0.4e-12, 0.0, 0.4, 4e-6, math.inf),
+    ([], 0.0, 0.4, 4e-6, 2e-9)])
 def test_garbled_block_figures_fail(arguments):
     with pytest.raises(model.ModelError):
         model.half_period(*arguments)
@@ -53,6 +69,8 @@ def test_garbled_block_figures_fail(arguments):
     {"currents_a": [4e-6] * 6},
     {"current_temperatures_c": (-20.0, 5.0, 50.0, 27.0, 75.0, 100.0, 125.0)},
     {"capacitances_f": (385e-15, math.nan, 385e-15)},
+    {"start_v": (0.0, math.nan, 0.0)},
+    {"fire_v": (0.4, 0.4)},
     {"currents_a": [4e-6, 4e-6, -4e-6, 4e-6, 4e-6, 4e-6, 4e-6]},
     {"delays_s": (3e-9, 3e-9)}])
 def test_garbled_parameters_fail(changes):
@@ -95,7 +113,7 @@ def test_offset_line_has_the_sign_of_a_constant_voltage():
     # A positive offset adds a larger share of delta VBE when it is small, so the hot end
     # reads low and the cold end reads high after the trim at 27 C
     lines = model.error_budget(typical_parameters(),
-                               {"low": 1.0, "high": 1.0, "corner": 1.0})
+                               {"low": 1.0, "high": 1.0, "corner": 1.0}, (0.005, 0.005, 0.005))
     offset = next(line for line in lines if line.name == "offset")
     print(f"offset line {offset.cold_c:+.3f} C cold, {offset.hot_c:+.3f} C hot")
     assert offset.cold_c > 0.0 > offset.hot_c
@@ -131,11 +149,34 @@ def test_q1_sensitivity_is_about_minus_five():
     assert -5.5 < value < -4.5
 
 
-def test_jitter_of_known_noise():
-    # 100 uV over 10 mV/ns is 10 ps; 1e-24 A^2/Hz over 40 ns at 4 uA is 50 ps
-    comparator, current, half, window = model.jitter(100e-6, 10e6, 1e-24, 40e-9, 4e-6,
-                                                     41.5e-9, 500)
-    assert comparator == pytest.approx(10e-12, rel=1e-9)
-    assert current == pytest.approx(math.sqrt(1e-24 * 40e-9 / 2) / 4e-6, rel=1e-9)
-    assert half == pytest.approx(math.hypot(comparator, current), rel=1e-12)
-    assert window == pytest.approx(math.sqrt(500) * half / 41.5e-9, rel=1e-12)
+def test_conversion_error_follows_a_faster_part_at_the_hot_end():
+    # A part 0.1 % faster at 125 C reads about 0.1 % / (d ln f / dT) higher after the trim
+    base = typical_parameters()
+    hot = base.current_temperatures_c.index(125.0)
+    faster = list(base.currents_a)
+    faster[hot] *= 1.0015
+    raised = typical_parameters(currents_a=faster)
+    change = model.conversion_error(raised, 125.0) - model.conversion_error(base, 125.0)
+    expected = math.log(raised.frequency(125.0) / base.frequency(125.0)) / \
+        model.sensitivity(base, 125.0)
+    print(f"conversion error moves {change:+.4f} K against {expected:+.4f} K")
+    assert change > 0.0
+    assert change == pytest.approx(expected, rel=0.1)
+    assert model.conversion_error(base, 27.0) == pytest.approx(
+        model.conversion_error(raised, 27.0), abs=1e-3)
+
+
+@pytest.mark.parametrize("shares, sign", [((0.006, 0.005, 0.004), -1.0), ((0.004, 0.005, 0.006), 1.0)])
+def test_dither_line_follows_the_leg_share(shares, sign):
+    # A constant share is nearly a gain that the trim removes, less the delay's part of the
+    # half period that it does not shorten. A share that falls with temperature reads low at
+    # the hot end, and one that rises reads high.
+    flat = model.error_budget(typical_parameters(), {"low": 1.0, "high": 1.0, "corner": 1.0},
+                              (0.005, 0.005, 0.005))
+    moving = model.error_budget(typical_parameters(), {"low": 1.0, "high": 1.0, "corner": 1.0},
+                                shares)
+    flat_line = next(line for line in flat if line.name == "dither")
+    line = next(line for line in moving if line.name == "dither")
+    print(f"dither line {line.cold_c:+.4f} C cold, {line.hot_c:+.4f} C hot")
+    assert flat_line.worst_c < 0.02
+    assert sign * line.hot_c > 0.05

@@ -18,7 +18,9 @@ SYS_PERIOD = 1.0 / 12.288e6
 SYS_START = 20e-9
 EDGE = 100e-12
 CYCLES = 600
-NAMES = ["time", "v(osc)", "v(sysclk)", "v(valid)"] + [f"v(count{bit})" for bit in range(10, -1, -1)]
+NAMES = ["time", "v(osc)", "v(sysclk)", "v(valid)"] + [f"v(count{bit})" for bit in range(10, -1, -1)] + ["v(dith)"]
+FIRST_NUMBER = 196
+DITH_DELAY = 0.4e-9
 
 
 def clock_rises():
@@ -58,8 +60,13 @@ def waveform(crossings, end, vdd, runts=()):
     return np.array(time), np.array(level)
 
 
-def write_record(path, osc, strobes, values, vdd=VDD, cut_last=False, runts=()):
-    """Write a wrdata file with valid pulses after the given sysclk edges and counts on them."""
+def write_record(path, osc, strobes, values, vdd=VDD, cut_last=False, runts=(), dith_cycles=FIRST_NUMBER,
+                 dith_shift=0):
+    """Write a wrdata file with valid pulses after the given sysclk edges and counts on them.
+
+    Each strobe's window has a dith pulse of dith_cycles from its opening sample, moved by
+    dith_shift cycles.
+    """
     rises = clock_rises()
     end = SYS_START + CYCLES * SYS_PERIOD
     clock = np.sort(np.concatenate([rises, rises + SYS_PERIOD / 2]))
@@ -80,8 +87,15 @@ def write_record(path, osc, strobes, values, vdd=VDD, cut_last=False, runts=()):
                 high = not high
         bits.append(waveform(changes, end, vdd))
 
+    # Raise dith from each window's opening sample
+    dith = []
+    for edge in strobes:
+        opening = edge - 2 - top_post.WINDOW_CYCLES + dith_shift
+        if opening >= 0 and dith_cycles > 0:
+            dith += [rises[opening] + DITH_DELAY, rises[opening] + DITH_DELAY + dith_cycles * SYS_PERIOD]
+
     signals = [waveform(osc[osc < end - 1e-9], end, vdd, runts), waveform(clock[clock < end - 1e-9], end, vdd),
-               waveform(pulses, end, vdd)] + bits
+               waveform(pulses, end, vdd)] + bits + [waveform([time for time in dith if time < end - 1e-9], end, vdd)]
     time = np.unique(np.concatenate([signal[0] for signal in signals]))
     columns = [time] + [np.interp(time, *signal) for signal in signals]
     np.savetxt(path, np.column_stack(columns), fmt="%.12e", header=" ".join(NAMES), comments="")
@@ -214,11 +228,24 @@ def test_garbled_file_fails(tmp_path, capsys, name):
     assert found == {}
 
 
+def test_rows_repeated_at_one_time_keep_the_count(tmp_path, capsys):
+    # The counter's events can make ngspice write a time more than once
+    osc = regular_osc(12.0e6)
+    path = write_record(tmp_path / "record.txt", osc, [300, 556], [1, 500])
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:200] + [lines[200]] * 3 + lines[200:]) + "\n")
+
+    status, found = run_post(capsys, path, "--vdd", VDD)
+    truth = expected_half_periods(osc, 300, 556)
+    assert status == 0
+    assert found == {"count": str(truth), "count_error": "0"}
+
+
 def test_count_between_the_rails_fails(tmp_path, capsys):
     osc = regular_osc(12.0e6)
     path = write_record(tmp_path / "record.txt", osc, [300, 556], [1, 500])
     data = np.loadtxt(path, skiprows=1)
-    data[:, -1] = VDD / 2
+    data[:, NAMES.index("v(count0)")] = VDD / 2
     np.savetxt(path, data, fmt="%.12e", header=" ".join(NAMES), comments="")
 
     status, found = run_post(capsys, path, "--vdd", VDD)
@@ -310,4 +337,27 @@ def test_counted_window_off_the_system_clock_fails(tmp_path, capsys, monkeypatch
 
     status, found = run_post(capsys, path, "--vdd", VDD)
     assert status == 1
+    assert found == {}
+
+
+def test_dith_pulse_of_255_cycles_passes(tmp_path, capsys):
+    osc = regular_osc(12.0e6)
+    truth = expected_half_periods(osc, 300, 556)
+    path = write_record(tmp_path / "record.txt", osc, [556], [truth], dith_cycles=255)
+
+    status, found = run_post(capsys, path, "--vdd", VDD)
+    assert status == 0
+    assert found == {"count": str(truth), "count_error": "0"}
+
+
+@pytest.mark.parametrize("cycles, shift", [(196, 1), (196, -1), (256, 0), (0, 0)],
+                         ids=["late", "early", "past the window", "none"])
+def test_dith_pulse_off_the_window_fails(tmp_path, capsys, cycles, shift):
+    osc = regular_osc(12.0e6)
+    truth = expected_half_periods(osc, 300, 556)
+    path = write_record(tmp_path / "record.txt", osc, [556], [truth], dith_cycles=cycles,
+                        dith_shift=shift)
+
+    status, found = run_post(capsys, path, "--vdd", VDD)
+    assert status != 0
     assert found == {}

@@ -1,9 +1,11 @@
 """Temperature tone recovery."""
 
 import cmath
+import functools
 import math
 import numbers
-from dataclasses import dataclass
+import time
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -32,6 +34,28 @@ REPEAT_SEARCH_WINDOWS = 1000
 
 # Uniform time steps may differ by this share of the step
 TIME_STEP_TOLERANCE = 1e-6
+
+# Dither sequence of the logic, a 16-bit Galois LFSR stepped 8 times a window
+LFSR_SEED = 0xACE1
+LFSR_TAPS = 0xB400
+LFSR_STEPS_PER_WINDOW = 8
+LFSR_PERIOD_WINDOWS = 65535
+DITHER_LEVELS = 256
+DITHER_MAX = DITHER_LEVELS - 1
+
+# Numbers of the windows with the dither off, from reset
+DITHER_OFF = (127, 128)
+
+# Sweep of the tone rows
+SWEEP_TONE_PHASES_DEG = tuple(11.25 * step for step in range(9))
+SWEEP_FRACTIONS = tuple(step / 20 for step in range(20))
+SWEEP_START_PHASES = (0.125, 0.375)
+SWEEP_SEEDS = (1, 2, 3, 4)
+
+# Design targets of the tone rows, worst case and rms over the cases
+TARGET_WORST_AMPLITUDE_PERCENT = 4.0
+TARGET_WORST_PHASE_DEG = 2.4
+TARGET_RMS = {400.0: (0.3, 0.2), 12000.0: (1.2, 0.7)}
 
 
 class ToneError(ValueError):
@@ -200,20 +224,134 @@ def window_mean_tone(amplitude, tone_hz, phase_rad, windows, window_s=WINDOW_S):
         2.0 * np.pi * tone_hz * centre + phase_rad)
 
 
-def edge_phases(mean_count, deviation, start_phase=0.0, jitter_rms=0.0, seed=None):
+@functools.lru_cache(maxsize=1)
+def _lfsr_period():
+    # Tabulate eight steps of the low byte
+    # The high byte shifts down without feedback in eight steps, so eight
+    # steps of the state are its high byte XOR eight steps of its low byte.
+    table = []
+    for low in range(256):
+        state = low
+        for _ in range(LFSR_STEPS_PER_WINDOW):
+            lsb = state & 1
+            state >>= 1
+            if lsb:
+                state ^= LFSR_TAPS
+        table.append(state)
+
+    # Run one period
+    state = LFSR_SEED
+    numbers_of_windows = []
+    for _ in range(LFSR_PERIOD_WINDOWS):
+        state = (state >> 8) ^ table[state & 0xFF]
+        numbers_of_windows.append(state & DITHER_MAX)
+    if state != LFSR_SEED:
+        raise ToneError(f"the LFSR did not return to {LFSR_SEED:#06x} after "
+                        f"{LFSR_PERIOD_WINDOWS} windows")
+    period = np.array(numbers_of_windows, dtype=np.int64)
+    period.setflags(write=False)
+    return period
+
+
+def lfsr_dither(windows, start_window=0):
+    """Return the dither numbers d of the logic for windows from start_window.
+
+    Window 0 is the first window after reset. Its number is the low byte of
+    the LFSR's state after eight steps from 0xACE1. The sequence repeats every
+    65535 windows.
+    """
+    windows = _whole(windows, "windows")
+    start_window = _whole(start_window, "start_window", minimum=0)
+    index = np.arange(start_window, start_window + windows)
+    return np.take(_lfsr_period(), index, mode="wrap")
+
+
+def dither_sequence(windows, start_window=0, enabled=True, levels=DITHER_LEVELS):
+    """Return the dither number of each window, with the dither on or off.
+
+    With the dither on, d is the LFSR's number reduced to its low bits when
+    levels is below 256, which models a coarser dither of that many levels.
+    With it off, the logic alternates 127 and 128 from reset.
+    """
+    windows = _whole(windows, "windows")
+    start_window = _whole(start_window, "start_window", minimum=0)
+    levels = _levels(levels)
+    if not isinstance(enabled, (bool, np.bool_)):
+        raise ToneError(f"enabled must be True or False, got {enabled!r}")
+    if not enabled:
+        index = np.arange(start_window, start_window + windows)
+        return np.where(index % 2 == 0, DITHER_OFF[0], DITHER_OFF[1]).astype(np.int64)
+    return lfsr_dither(windows, start_window) & (levels - 1)
+
+
+def _levels(value):
+    levels = _whole(value, "levels", minimum=2)
+    if levels > DITHER_LEVELS or levels & (levels - 1):
+        raise ToneError(f"levels must be a power of two from 2 to {DITHER_LEVELS}, "
+                        f"got {value!r}")
+    return levels
+
+
+def _dither(values, windows=None):
+    try:
+        values = np.asarray(values)
+    except (TypeError, ValueError) as error:
+        raise ToneError(f"dither must hold numbers: {error}") from None
+    if values.dtype.kind not in "iuf":
+        raise ToneError(f"dither must hold numbers, got {values.dtype}")
+    if values.ndim != 1:
+        raise ToneError(f"dither must have 1 dimension, got {values.ndim}")
+    if values.size == 0:
+        raise ToneError("dither must not be empty")
+    if windows is not None and values.size != windows:
+        raise ToneError(f"dither has {values.size} numbers but the record has "
+                        f"{windows} windows")
+    if values.dtype.kind == "f":
+        if not np.all(np.isfinite(values)):
+            raise ToneError("dither contains NaN or infinite values")
+        if np.any(values != np.round(values)):
+            raise ToneError("dither must hold whole numbers")
+    if np.any((values < 0) | (values > DITHER_MAX)):
+        raise ToneError(f"dither numbers must lie in 0 to {DITHER_MAX}")
+    return values.astype(np.int64)
+
+
+def _dither_phase(dither, step, switching_charge, windows):
+    # Take no dither at all
+    if dither is None:
+        if step is not None:
+            raise ToneError("step needs a dither sequence")
+        if _number(switching_charge, "switching_charge") != 0.0:
+            raise ToneError("switching_charge needs a dither sequence")
+        return None
+
+    # Add d step and the charge of a leg that switches
+    dither = _dither(dither, windows)
+    if step is None:
+        raise ToneError("a dither sequence needs its step")
+    step = _positive(step, "step")
+    switching_charge = _number(switching_charge, "switching_charge")
+    return dither * step + switching_charge * (dither > 0)
+
+
+def edge_phases(mean_count, deviation, start_phase=0.0, jitter_rms=0.0, seed=None, *,
+                dither=None, step=None, switching_charge=0.0):
     """Return the oscillator phase in half periods at every window edge.
 
     deviation holds the fractional frequency deviation as one mean per window,
     or as a two-dimensional array of midpoint samples, one row per window, that
     is averaged row by row. Window k then advances the phase by
-    mean_count (1 + deviation_k). Jitter adds a random walk with independent
-    Gaussian steps of jitter_rms half periods at each window's end. The result
-    has one edge more than there are windows and starts at start_phase.
+    mean_count (1 + deviation_k). With a dither, one number d_k a window, the
+    window gains d_k step half periods more, and switching_charge more when
+    d_k is not zero. Jitter adds a random walk with independent Gaussian steps
+    of jitter_rms half periods at each window's end. The result has one edge
+    more than there are windows and starts at start_phase.
     """
     mean_count = _positive(mean_count, "mean_count")
     deviation = _series(deviation, "deviation", dimensions=(1, 2))
     start_phase = _start_phase(start_phase)
     jitter_rms = _not_negative(jitter_rms, "jitter_rms")
+    extra = _dither_phase(dither, step, switching_charge, deviation.shape[0])
 
     # Average the samples of each window
     if deviation.ndim == 2:
@@ -226,6 +364,10 @@ def edge_phases(mean_count, deviation, start_phase=0.0, jitter_rms=0.0, seed=Non
     excess = np.concatenate([[0.0], np.cumsum(deviation)])
     phase = start_phase + mean_count * np.arange(windows + 1) + mean_count * excess
 
+    # Add the dither's phase
+    if extra is not None:
+        phase[1:] += np.cumsum(extra)
+
     # Add the jitter's random walk
     if jitter_rms > 0.0:
         if seed is None:
@@ -235,14 +377,16 @@ def edge_phases(mean_count, deviation, start_phase=0.0, jitter_rms=0.0, seed=Non
     return phase
 
 
-def window_counts(mean_count, deviation, start_phase=0.0, jitter_rms=0.0, seed=None):
+def window_counts(mean_count, deviation, start_phase=0.0, jitter_rms=0.0, seed=None, *,
+                  dither=None, step=None, switching_charge=0.0):
     """Return the half periods counted in each window, the phase carried.
 
     The count of window k is floor(phase at its end) - floor(phase at its
     start), so the counts sum to the whole half periods of the record. The
     arguments are those of edge_phases.
     """
-    phase = edge_phases(mean_count, deviation, start_phase, jitter_rms, seed)
+    phase = edge_phases(mean_count, deviation, start_phase, jitter_rms, seed,
+                        dither=dither, step=step, switching_charge=switching_charge)
     return np.diff(np.floor(phase)).astype(np.int64)
 
 
@@ -381,6 +525,8 @@ def tone_sweep(counts_per_kelvin, whole_count=500, offsets=OFFSETS, tones_hz=TON
     An offset of 0 gives an exact-integer count. Its cases are kept apart,
     since a tone at fs/4 then repeats every 4 windows and locks the quantizer.
     An integer seed gives every jittered case its own generator with that seed.
+    This sweep has no dither. The tone rows take dither_sweep, which sets no
+    fraction apart.
     """
     whole_count = _whole(whole_count, "whole_count")
     offsets = _series(offsets, "offsets")
@@ -422,6 +568,350 @@ def tone_sweep(counts_per_kelvin, whole_count=500, offsets=OFFSETS, tones_hz=TON
         exact_integer_cases=exact,
         exact_integer_worst_amplitude_percent=worst(exact, "amplitude_error_percent"),
         exact_integer_worst_phase_deg=worst(exact, "phase_error_deg"),
+    )
+
+
+@dataclass(frozen=True)
+class DitheredDemodulation:
+    """Tone recovered from dithered counts, with the fitted dither terms.
+
+    amplitude is the tone's peak in kelvin and phase_rad its phase, both after
+    the window response. mean_count is the fitted count with d = 0, step the
+    fitted half periods per dither number and switching_charge the fitted
+    half periods of a window whose d is not zero. switching_charge is NaN when
+    the record can't tell it apart from the mean or the step.
+    """
+
+    amplitude: float
+    phase_rad: float
+    mean_count: float
+    step: float
+    switching_charge: float
+
+
+@dataclass(frozen=True)
+class SweepCase:
+    """One case of the dither sweep."""
+
+    tone_hz: float
+    tone_phase_deg: float
+    fraction: float
+    mean_count: float
+    start_phase: float
+    seed: int
+    start_window: int
+    amplitude_error_percent: float
+    phase_error_deg: float
+    fitted_step: float
+
+
+@dataclass(frozen=True)
+class ToneWorst:
+    """Worst and rms errors of one tone over the dither sweep.
+
+    The error arrays run over tone phase, fraction, start phase and seed, in
+    the order of the sweep's arguments.
+    """
+
+    tone_hz: float
+    cases: int
+    worst_amplitude_percent: float
+    worst_phase_deg: float
+    rms_amplitude_percent: float
+    rms_phase_deg: float
+    worst_amplitude_case: SweepCase
+    worst_phase_case: SweepCase
+    misses: int
+    fitted_step_min: float
+    fitted_step_max: float
+    amplitude_errors_percent: np.ndarray = field(compare=False, repr=False)
+    phase_errors_deg: np.ndarray = field(compare=False, repr=False)
+
+    @property
+    def within_limits(self):
+        """Whether the worst case meets the specification."""
+        return (self.worst_amplitude_percent <= AMPLITUDE_LIMIT_PERCENT
+                and self.worst_phase_deg <= PHASE_LIMIT_DEG)
+
+    @property
+    def meets_target(self):
+        """Whether the worst case and the rms meet the design target."""
+        rms_amplitude, rms_phase = TARGET_RMS.get(self.tone_hz, (math.inf, math.inf))
+        return (self.worst_amplitude_percent <= TARGET_WORST_AMPLITUDE_PERCENT
+                and self.worst_phase_deg <= TARGET_WORST_PHASE_DEG
+                and self.rms_amplitude_percent <= rms_amplitude
+                and self.rms_phase_deg <= rms_phase)
+
+
+@dataclass(frozen=True)
+class DitherSweep:
+    """Dither sweep at one temperature of one corner, one ToneWorst a tone."""
+
+    mean_count: float
+    whole_count: int
+    counts_per_kelvin: float
+    step: float
+    jitter_rms: float
+    dither: bool
+    levels: int
+    switching_charge: float
+    cases: int
+    tones: tuple
+    cpu_s: float
+
+    def tone(self, tone_hz):
+        """Return the ToneWorst of one tone."""
+        for result in self.tones:
+            if result.tone_hz == tone_hz:
+                return result
+        raise ToneError(f"the sweep holds no tone at {tone_hz!r} Hz")
+
+    @property
+    def within_limits(self):
+        """Whether every tone's worst case meets the specification."""
+        return all(result.within_limits for result in self.tones)
+
+
+def _dithered_design(dither, tone_hz, sample_rate_hz):
+    """Return Q and R of the fit's columns, and whether it fits the charge."""
+    windows = dither.size
+    angle = 2.0 * np.pi * tone_hz * (np.arange(windows) + 1.0) / sample_rate_hz
+    switched = dither > 0
+
+    # Fit the charge only where the record tells it apart
+    # With no zero, or with a single number besides zero, the switched
+    # windows are the mean or the step column over again.
+    charged = bool(switched.any() and not switched.all()
+                   and np.unique(dither[switched]).size > 1)
+    columns = [np.ones(windows), dither.astype(float)]
+    if charged:
+        columns.append(switched.astype(float))
+    columns += [np.cos(angle), np.sin(angle)]
+    design = np.column_stack(columns)
+
+    # Factor the columns
+    q, r = np.linalg.qr(design)
+    diagonal = np.abs(np.diag(r))
+    if diagonal.min() <= 1e-9 * diagonal.max():
+        raise ToneError("the dither must take at least two numbers, and the record "
+                        "must tell the tone from the dither")
+    return q, r, charged
+
+
+def _tone_phasor(coefficients, counts_per_kelvin, tone_hz, window_s):
+    # Divide by the slope and the window's response
+    phasor = (coefficients[-2] - 1j * coefficients[-1]) / counts_per_kelvin
+    return phasor / window_response(tone_hz, window_s)
+
+
+def demodulate_dithered(counts, dither, counts_per_kelvin, tone_hz, window_s=WINDOW_S):
+    """Return the tone in dithered counts, with the dither's step fitted.
+
+    The counts of consecutive windows, window k stamped at (k + 1) Tw, are
+    fitted by least squares as mean + step d_k + charge (d_k > 0) +
+    Re(c exp(j 2 pi f t)), with the step, the charge, the mean and the tone
+    free. The phasor c is then divided by counts_per_kelvin and by
+    window_response. The charge term drops out where the record can't tell
+    it apart, with the dither off for example.
+    """
+    counts = _series(counts, "counts")
+    dither = _dither(dither, counts.size)
+    counts_per_kelvin = _positive(counts_per_kelvin, "counts_per_kelvin")
+    window_s = _positive(window_s, "window_s")
+    tone_hz = _tone(tone_hz, 1.0 / window_s)
+    if counts.size < 8 or counts.size * window_s * tone_hz < 1.0:
+        raise ToneError("the record must span at least one tone period")
+
+    # Fit the record
+    q, r, charged = _dithered_design(dither, tone_hz, 1.0 / window_s)
+    coefficients = np.linalg.solve(r, np.einsum("wc,w->c", q, counts))
+    phasor = _tone_phasor(coefficients, counts_per_kelvin, tone_hz, window_s)
+    return DitheredDemodulation(
+        amplitude=float(abs(phasor)),
+        phase_rad=float(cmath.phase(phasor)),
+        mean_count=float(coefficients[0]),
+        step=float(coefficients[1]),
+        switching_charge=float(coefficients[2]) if charged else math.nan,
+    )
+
+
+def _seeds(values):
+    if isinstance(values, (str, bytes)) or not hasattr(values, "__iter__"):
+        raise ToneError(f"seeds must be a sequence of integers, got {values!r}")
+    seeds = [_whole(seed, "seed", minimum=0) for seed in values]
+    if not seeds:
+        raise ToneError("seeds must not be empty")
+    return tuple(seeds)
+
+
+def dither_sweep(mean_count, counts_per_kelvin, step, jitter_rms=0.0, dither=True, *,
+                 tones_hz=TONES_HZ, tone_phases_deg=SWEEP_TONE_PHASES_DEG,
+                 fractions=SWEEP_FRACTIONS, start_phases=SWEEP_START_PHASES,
+                 seeds=SWEEP_SEEDS, levels=DITHER_LEVELS, switching_charge=0.0,
+                 tone_rms_c=TONE_RMS_C, windows=RECORD_WINDOWS, window_s=WINDOW_S,
+                 progress=None):
+    """Recover each tone through the dithered counter over the tone rows' sweep.
+
+    The cases run over the tone phases, the fractions added to the whole part
+    of mean_count, the start phases and the seeds. A seed draws the window of
+    the LFSR's period at which the record starts and then the jitter's walk,
+    which all cases of that seed share. The swept count is that of a window
+    with the number 127 (levels / 2 - 1 for a coarser dither), half a step
+    below the mean count, or with the dither off the mean of 127 and 128.
+    Only the whole part of mean_count is used. With the dither off, the
+    logic's 127 and 128 are still subtracted with the fitted step. progress,
+    if given, is called with a line of text after each tone and seed.
+    """
+    cpu_start = time.process_time()
+    mean_count = _positive(mean_count, "mean_count")
+    whole_count = math.floor(mean_count)
+    if whole_count < 1:
+        raise ToneError(f"mean_count must be at least 1, got {mean_count!r}")
+    counts_per_kelvin = _positive(counts_per_kelvin, "counts_per_kelvin")
+    step = _positive(step, "step")
+    jitter_rms = _not_negative(jitter_rms, "jitter_rms")
+    if not isinstance(dither, (bool, np.bool_)):
+        raise ToneError(f"dither must be True or False, got {dither!r}")
+    dither = bool(dither)
+    levels = _levels(levels)
+    switching_charge = _number(switching_charge, "switching_charge")
+    tone_rms_c = _positive(tone_rms_c, "tone_rms_c")
+    windows = _whole(windows, "windows", minimum=8)
+    window_s = _positive(window_s, "window_s")
+    tones_hz = [_tone(tone_hz, 1.0 / window_s) for tone_hz in _series(tones_hz, "tones_hz")]
+    tone_phases_deg = _series(tone_phases_deg, "tone_phases_deg")
+    fractions = _series(fractions, "fractions")
+    if np.any((fractions < 0.0) | (fractions >= 1.0)):
+        raise ToneError("fractions must lie in [0, 1)")
+    start_phases = _series(start_phases, "start_phases")
+    if np.any((start_phases < 0.0) | (start_phases >= 1.0)):
+        raise ToneError("start_phases must lie in [0, 1)")
+    seeds = _seeds(seeds)
+    if progress is not None and not callable(progress):
+        raise ToneError("progress must be callable")
+    if min(tones_hz) * windows * window_s < 1.0:
+        raise ToneError("the record must span at least one tone period")
+
+    # Take the reference number of the dither
+    # The residues lock where the count without the dither lies on the step's
+    # lattice, so with the dither on the count of a window whose number sits
+    # just below the middle (127) lies on the sweep's grid, half a step below
+    # the mean count. With the dither off, 127 and 128 lock where their mean
+    # count does, so that lies on the grid.
+    if dither:
+        reference_number = levels // 2 - 1
+    else:
+        reference_number = (DITHER_OFF[0] + DITHER_OFF[1]) / 2.0
+    reference = reference_number * step + switching_charge * (reference_number > 0)
+
+    # Draw each seed's start in the LFSR's period and its jitter
+    edges = np.arange(1, windows + 1, dtype=float)
+    records = []
+    for seed in seeds:
+        generator = np.random.default_rng(seed)
+        start_window = int(generator.integers(LFSR_PERIOD_WINDOWS))
+        walk = np.zeros(windows)
+        if jitter_rms > 0.0:
+            walk = np.cumsum(generator.normal(0.0, jitter_rms, windows))
+        dither_numbers = dither_sequence(windows, start_window, dither, levels)
+        extra = dither_numbers * step + switching_charge * (dither_numbers > 0)
+
+        # Set the count of a reference window on the grid
+        drift = np.cumsum(extra - reference) + walk
+        records.append((seed, start_window, dither_numbers, drift))
+
+    # Shape every case as tone phase, fraction, start phase
+    amplitude = math.sqrt(2.0) * tone_rms_c
+    ramp = edges[:, None, None, None] * fractions[None, None, :, None]
+    starts = start_phases[None, None, None, :]
+    shape = (tone_phases_deg.size, fractions.size, start_phases.size)
+
+    results = []
+    for tone_hz in tones_hz:
+        # Integrate the tone of each phase
+        tone_means = np.column_stack([
+            window_mean_tone(amplitude, tone_hz, math.radians(phase), windows, window_s)
+            for phase in tone_phases_deg])
+        tone_phase = counts_per_kelvin * np.cumsum(tone_means, axis=0)
+
+        amplitude_errors = np.empty(shape + (len(seeds),))
+        phase_errors = np.empty(shape + (len(seeds),))
+        fitted_steps = np.empty(shape + (len(seeds),))
+        for index, (seed, start_window, dither_numbers, drift) in enumerate(records):
+            # Count every case of the seed, the whole part set aside
+            phase = (tone_phase + drift[:, None])[:, :, None, None] + ramp + starts
+            np.floor(phase, out=phase)
+            counts = np.diff(phase, axis=0, prepend=0.0).reshape(windows, -1)
+            del phase
+
+            # Fit all records at once
+            # einsum keeps the projection on one core, where a threaded BLAS
+            # would spend several times the CPU on so thin a product.
+            q, r, _ = _dithered_design(dither_numbers, tone_hz, 1.0 / window_s)
+            coefficients = np.linalg.solve(r, np.einsum("wc,wk->ck", q, counts))
+            phasor = _tone_phasor(coefficients, counts_per_kelvin, tone_hz, window_s)
+            amplitude_errors[..., index] = (
+                100.0 * (np.abs(phasor) / amplitude - 1.0)).reshape(shape)
+            phase_errors[..., index] = _wrap_deg(
+                np.degrees(np.angle(phasor)).reshape(shape)
+                - tone_phases_deg[:, None, None])
+            fitted_steps[..., index] = coefficients[1].reshape(shape)
+            if progress is not None:
+                progress(f"{tone_hz:g} Hz, seed {seed} from LFSR window {start_window}: "
+                         f"{counts.shape[1]} records, worst "
+                         f"{np.max(np.abs(amplitude_errors[..., index])):.2f} % and "
+                         f"{np.max(np.abs(phase_errors[..., index])):.2f} deg")
+            del counts
+        results.append(_tone_worst(
+            tone_hz, amplitude_errors, phase_errors, fitted_steps, whole_count,
+            tone_phases_deg, fractions, start_phases, records))
+
+    return DitherSweep(
+        mean_count=mean_count, whole_count=whole_count,
+        counts_per_kelvin=counts_per_kelvin, step=step, jitter_rms=jitter_rms,
+        dither=dither, levels=levels, switching_charge=switching_charge,
+        cases=sum(result.cases for result in results), tones=tuple(results),
+        cpu_s=time.process_time() - cpu_start)
+
+
+def _tone_worst(tone_hz, amplitude_errors, phase_errors, fitted_steps, whole_count,
+                tone_phases_deg, fractions, start_phases, records):
+    """Reduce one tone's errors to the worst cases and the rms."""
+
+    def case(flat_index):
+        phase, fraction, start, seed = np.unravel_index(flat_index, amplitude_errors.shape)
+        return SweepCase(
+            tone_hz=float(tone_hz),
+            tone_phase_deg=float(tone_phases_deg[phase]),
+            fraction=float(fractions[fraction]),
+            mean_count=whole_count + float(fractions[fraction]),
+            start_phase=float(start_phases[start]),
+            seed=records[seed][0],
+            start_window=records[seed][1],
+            amplitude_error_percent=float(amplitude_errors[phase, fraction, start, seed]),
+            phase_error_deg=float(phase_errors[phase, fraction, start, seed]),
+            fitted_step=float(fitted_steps[phase, fraction, start, seed]),
+        )
+
+    # Count the cases outside the limits
+    misses = int(np.count_nonzero((np.abs(amplitude_errors) > AMPLITUDE_LIMIT_PERCENT)
+                                  | (np.abs(phase_errors) > PHASE_LIMIT_DEG)))
+    amplitude_errors.setflags(write=False)
+    phase_errors.setflags(write=False)
+    return ToneWorst(
+        tone_hz=float(tone_hz),
+        cases=int(amplitude_errors.size),
+        worst_amplitude_percent=float(np.max(np.abs(amplitude_errors))),
+        worst_phase_deg=float(np.max(np.abs(phase_errors))),
+        rms_amplitude_percent=float(np.sqrt(np.mean(amplitude_errors ** 2))),
+        rms_phase_deg=float(np.sqrt(np.mean(phase_errors ** 2))),
+        worst_amplitude_case=case(int(np.argmax(np.abs(amplitude_errors)))),
+        worst_phase_case=case(int(np.argmax(np.abs(phase_errors)))),
+        misses=misses,
+        fitted_step_min=float(np.min(fitted_steps)),
+        fitted_step_max=float(np.max(fitted_steps)),
+        amplitude_errors_percent=amplitude_errors,
+        phase_errors_deg=phase_errors,
     )
 
 

@@ -14,6 +14,9 @@ module logic_tb;
   localparam int SYS_HISTORY = 1024;
   localparam int TCK_HISTORY = 32768;
   localparam int MAX_WINDOWS = 16;
+  localparam int NUMBERS = 1024;
+  localparam logic [15:0] LFSR_SEED = 16'hACE1;
+  localparam logic [15:0] LFSR_TAPS = 16'hB400;
 
   // Start the rising-edge counter 240000 edges below the top, so that it wraps
   // inside the counted window of the slow tester clock
@@ -26,18 +29,22 @@ module logic_tb;
   integer jitter_ps;
   integer stored;
   integer tck_half_ps;
+  integer dither_en_value;
 
   logic osc_clk = 1'b0;
   logic sys_clk = 1'b0;
   logic tck = 1'b0;
   logic rst_n = 1'b1;
   logic test_mode = 1'b0;
+  logic dither_en = 1'b1;
   logic tdi = 1'b0;
   logic [7:0] stored_code = 8'd0;
   logic osc_running = 1'b0;
 
   logic [10:0] count;
   logic valid;
+  logic [7:0] dither;
+  logic dith;
   logic tdo;
   logic [7:0] trim;
 
@@ -49,10 +56,13 @@ module logic_tb;
       .tck(tck),
       .rst_n(rst_n),
       .test_mode(test_mode),
+      .dither_en(dither_en),
       .tdi(tdi),
       .stored_code(stored_code),
       .count(count),
       .valid(valid),
+      .dither(dither),
+      .dith(dith),
       .tdo(tdo),
       .trim(trim)
   );
@@ -66,6 +76,8 @@ module logic_tb;
   integer sys_changes_at[0:SYS_HISTORY-1];
   logic [7:0] sys_trim_at[0:SYS_HISTORY-1];
   bit sys_coincident[0:SYS_HISTORY-1];
+  bit sys_dith_at[0:SYS_HISTORY-1];
+  bit sys_enable_at[0:SYS_HISTORY-1];
   longint tck_osc_at[0:TCK_HISTORY-1];
   integer tck_changes_at[0:TCK_HISTORY-1];
   logic [7:0] tck_trim_at[0:TCK_HISTORY-1];
@@ -224,6 +236,92 @@ module logic_tb;
     end
   endtask
 
+  // Compute the reference numbers of the dither
+  // Each window takes eight steps of the 16-bit Galois LFSR from its seed, and its number is
+  // the low byte.
+  logic [7:0] reference_number[0:NUMBERS-1];
+
+  initial begin : reference
+    logic [15:0] state;
+    logic lsb;
+    state = LFSR_SEED;
+    for (int window = 0; window < NUMBERS; window++) begin
+      for (int step = 0; step < 8; step++) begin
+        lsb = state[0];
+        state = state >> 1;
+        if (lsb) state = state ^ LFSR_TAPS;
+      end
+      reference_number[window] = state[7:0];
+    end
+  end
+
+  // Check one valid system window's number and its dith pulse
+  // The number is drawn on edge window_end - 259, the edge before the opening sample, from
+  // the enable that the synchronizers took two edges earlier. With the dither off or in test
+  // mode the numbers alternate 127 and 128 by the window's parity. A window whose enable
+  // changed next to that edge may take either number.
+  integer numbers_checked = 0;
+  integer number_sum = 0;
+  integer dith_sum = 0;
+  integer alternate_windows = 0;
+  integer alternate_sum = 0;
+  integer alternate_runs = 0;
+  integer last_alternate = -2;
+
+  task automatic check_number(input integer window_end);
+    integer window;
+    integer decision;
+    integer opening;
+    integer dith_cycles;
+    integer pulse_errors;
+    bit enabled;
+    bit certain;
+    logic [7:0] lfsr_number;
+    logic [7:0] alternate_number;
+    window = (window_end - grid_end) / SYS_WINDOW;
+    decision = window_end - 261;
+    enabled = sys_enable_at[sys_index(decision)];
+    certain = (sys_enable_at[sys_index(decision - 1)] == enabled) &&
+              (sys_enable_at[sys_index(decision + 1)] == enabled);
+    lfsr_number = reference_number[window % NUMBERS];
+    alternate_number = (window % 2 == 0) ? 8'd127 : 8'd128;
+    if (certain ? (dither !== (enabled ? lfsr_number : alternate_number))
+                : (dither !== lfsr_number && dither !== alternate_number)) begin
+      failures = failures + 1;
+      $display("FAIL %s sys window at %0d: number %0d, reference %0d with the dither %s",
+               case_name, window_end, dither, enabled ? lfsr_number : alternate_number,
+               enabled ? "on" : "off");
+    end
+
+    // Check that dith was high for the first cycles of the counted window
+    // sys_dith_at holds dith in the cycle before each edge, so cycle j of the window that
+    // the sample at edge s opens is seen at edge s + j + 1.
+    opening = window_end - 2 - SYS_WINDOW;
+    dith_cycles = 0;
+    pulse_errors = 0;
+    for (int cycle = -1; cycle < SYS_WINDOW; cycle++) begin
+      if (sys_dith_at[sys_index(opening + cycle + 1)] != (cycle >= 0 && cycle < dither))
+        pulse_errors = pulse_errors + 1;
+      if (cycle >= 0) dith_cycles = dith_cycles + sys_dith_at[sys_index(opening + cycle + 1)];
+    end
+    if (pulse_errors != 0) begin
+      failures = failures + 1;
+      $display("FAIL %s sys window at %0d: dith high for %0d cycles, %0d cycles differ from the first %0d of the counted window",
+               case_name, window_end, dith_cycles, pulse_errors, dither);
+    end
+    numbers_checked = numbers_checked + 1;
+    number_sum = number_sum + dither;
+    dith_sum = dith_sum + dith_cycles;
+
+    // Sum the runs of alternating windows
+    if (certain && !enabled) begin
+      if (window != last_alternate + 1) alternate_runs = alternate_runs + 1;
+      last_alternate = window;
+      alternate_windows = alternate_windows + 1;
+      alternate_sum = alternate_sum + dither;
+    end
+  endtask
+
   integer window_end;
   integer predicted;
   integer index;
@@ -235,13 +333,15 @@ module logic_tb;
     sys_changes_at[index] = trim_changes;
     sys_trim_at[index] = trim;
     sys_coincident[index] = (last_osc_time == $realtime);
+    sys_dith_at[index] = (dith === 1'b1);
+    sys_enable_at[index] = (dither_en === 1'b1 && test_mode === 1'b0);
     last_sys_time = $realtime;
 
     // Check for unknown outputs
-    if (checking && (^{count, valid, tdo, trim}) === 1'bx) begin
+    if (checking && (^{count, valid, dither, dith, tdo, trim}) === 1'bx) begin
       failures = failures + 1;
-      $display("FAIL %s cycle %0d: unknown output count %b valid %b tdo %b trim %b", case_name,
-               sys_cycles, count, valid, tdo, trim);
+      $display("FAIL %s cycle %0d: unknown output count %b valid %b number %b dith %b tdo %b trim %b",
+               case_name, sys_cycles, count, valid, dither, dith, tdo, trim);
     end
 
     // Check the first strobe after reset
@@ -275,7 +375,10 @@ module logic_tb;
           $display("FAIL %s sys window at %0d: valid %b, model %0d", case_name, window_end,
                    valid, predicted);
         end
-        if (valid === 1'b1) check_sys_window(window_end);
+        if (valid === 1'b1) begin
+          check_sys_window(window_end);
+          check_number(window_end);
+        end
       end
     end
   end
@@ -301,9 +404,11 @@ module logic_tb;
     first_valid = -1;
     #1.0;
     checking = 1'b1;
-    if (valid !== 1'b0 || trim !== MIDDLE_CODE || tdo !== 1'b0) begin
+    if (valid !== 1'b0 || trim !== MIDDLE_CODE || tdo !== 1'b0 || dither !== 8'd0 ||
+        dith !== 1'b0) begin
       failures = failures + 1;
-      $display("FAIL %s: in reset valid %b trim %b tdo %b", case_name, valid, trim, tdo);
+      $display("FAIL %s: in reset valid %b trim %b tdo %b number %b dith %b", case_name, valid,
+               trim, tdo, dither, dith);
     end
     repeat (5) @(posedge sys_clk);
     #23.0;
@@ -516,8 +621,10 @@ module logic_tb;
     if (!$value$plusargs("jitter_ps=%d", jitter_ps)) jitter_ps = 0;
     if (!$value$plusargs("stored=%d", stored)) stored = 77;
     if (!$value$plusargs("tck_half_ps=%d", tck_half_ps)) tck_half_ps = 40690;
+    if (!$value$plusargs("dither_en=%d", dither_en_value)) dither_en_value = 1;
     tck_half_ns = tck_half_ps * 1.0e-3;
     stored_code = stored[7:0];
+    dither_en = (dither_en_value != 0);
     $display("case %s: half period %0d ps, jitter %0d ps, stored code %0d, tck half period %0d ps, seed %0d",
              case_name, half_ps, jitter_ps, stored, tck_half_ps, seed);
 
@@ -571,6 +678,30 @@ module logic_tb;
         failures = failures + 1;
         $display("FAIL %s: tdo %b with tck stopped", case_name, tdo);
       end
+    end else if (case_name == "dither_switch") begin
+      // Switch the dither off and on between clock edges, then read in test mode
+      wait_windows(3);
+      #29.0;
+      dither_en = !dither_en;
+      wait_windows(5);
+      #31.0;
+      dither_en = !dither_en;
+      wait_windows(4);
+      start_frame();
+      run_window(8'd0, 1'b0, 9999);
+      run_window(8'd0, 1'b0, 9999);
+      end_frame();
+      wait_windows(4);
+    end else if (case_name == "dither_off") begin
+      // Load and read a code with the dither off throughout
+      wait_windows(4);
+      start_frame();
+      run_window(8'd170, 1'b1, 9999);
+      run_window(8'd170, 1'b0, 9999);
+      run_window(8'd170, 1'b0, 9999);
+      run_window(8'd170, 1'b0, 9999);
+      end_frame();
+      wait_windows(3);
     end else if (case_name == "mid_window_load") begin
       // Land loads in the middle and around the end of system windows
       wait_windows(3);
@@ -593,6 +724,9 @@ module logic_tb;
     $display("result %s sys_windows %0d sys_discarded %0d test_windows %0d test_valid %0d loads %0d wrapped %0d max_test_count %0d failures %0d",
              case_name, sys_windows, sys_discarded, test_windows, test_valid, loads, wrapped,
              max_test_count, failures);
+    $display("numbers %s checked %0d number_sum %0d dith_sum %0d alternate_windows %0d alternate_sum %0d alternate_runs %0d",
+             case_name, numbers_checked, number_sum, dith_sum, alternate_windows, alternate_sum,
+             alternate_runs);
     $finish;
   end
 

@@ -7,7 +7,7 @@ module reset_tb;
   localparam real SYS_HALF_NS = 1.0e3 / 12.288 / 2.0;
   localparam real OSC_HALF_NS = 41.667;
   localparam real TCK_HALF_NS = 40.69;
-  localparam int OUTPUT_BITS = 21;
+  localparam int OUTPUT_BITS = 30;
   localparam logic [7:0] MIDDLE_CODE = 8'd128;
   localparam logic [7:0] STORED_CODE = 8'd77;
 
@@ -16,6 +16,7 @@ module reset_tb;
   logic rst_n = 1'b1;
   logic tck = 1'b0;
   logic test_mode = 1'b0;
+  logic dither_en = 1'b1;
   logic tdi = 1'b0;
   logic sys_running = 1'b0;
   logic osc_running = 1'b0;
@@ -24,9 +25,11 @@ module reset_tb;
 
   logic [10:0] count;
   logic valid;
+  logic [7:0] dither;
+  logic dith;
   logic tdo;
   logic [7:0] trim;
-  wire [OUTPUT_BITS-1:0] outputs = {count, valid, tdo, trim};
+  wire [OUTPUT_BITS-1:0] outputs = {count, valid, dither, dith, tdo, trim};
 
   thermo_logic dut (
       .osc_clk(osc_clk),
@@ -34,10 +37,13 @@ module reset_tb;
       .tck(tck),
       .rst_n(rst_n),
       .test_mode(test_mode),
+      .dither_en(dither_en),
       .tdi(tdi),
       .stored_code(STORED_CODE),
       .count(count),
       .valid(valid),
+      .dither(dither),
+      .dith(dith),
       .tdo(tdo),
       .trim(trim)
   );
@@ -78,15 +84,17 @@ module reset_tb;
     integer found;
     found = unknown_bits(outputs);
     unknowns = unknowns + found;
-    $display("%s: count %b valid %b tdo %b trim %b, %0d unknown bits", phase, count, valid, tdo,
-             trim, found);
+    $display("%s: count %b valid %b dither %b dith %b tdo %b trim %b, %0d unknown bits", phase,
+             count, valid, dither, dith, tdo, trim, found);
   endtask
 
   // Check the values that reset sets
   task automatic check_reset_values(input string phase);
-    if (valid !== 1'b0 || count !== 11'd0 || tdo !== 1'b0 || trim !== MIDDLE_CODE) begin
+    if (valid !== 1'b0 || count !== 11'd0 || dither !== 8'd0 || dith !== 1'b0 || tdo !== 1'b0 ||
+        trim !== MIDDLE_CODE) begin
       failures = failures + 1;
-      $display("FAIL %s: count %b valid %b tdo %b trim %b", phase, count, valid, tdo, trim);
+      $display("FAIL %s: count %b valid %b dither %b dith %b tdo %b trim %b", phase, count, valid,
+               dither, dith, tdo, trim);
     end
   endtask
 

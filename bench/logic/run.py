@@ -36,11 +36,18 @@ class Case:
     windows: int = 10
     saturates: bool = False
     wraps: bool = None
+    dither_en: int = 1
+    dither_half_ps: int = 0
+    numbers: tuple = None
 
 
 # The mean count range guards the stimulus itself, so that a case can't
 # silently run at another rate than the one it is named for. A case whose
 # wrap lands in the discarded window or past the run leaves wraps unset.
+# In the dither cases the oscillator runs at dither_half_ps while dith is high,
+# four half-periods a system-clock cycle faster, so a pulse one cycle outside its
+# window moves the count by four. The dither_step case runs past the first
+# numbers 255, 254 and 0 (windows 84, 96 and 236), which numbers guards.
 CASES = [
     Case("slow_250khz", 101, 2_000_000, (9.9, 10.9), jitter_ps=5000, wraps=False),
     Case("low_5mhz", 110, 100_000, (207.5, 209.0), jitter_ps=500),
@@ -53,7 +60,16 @@ CASES = [
     Case("fast_30mhz", 107, 16_667, (1248.0, 1252.0), jitter_ps=100, wraps=True),
     Case("saturate_60mhz", 108, 8_333, (2047.0, 2047.0), jitter_ps=50, saturates=True),
     Case("locked_to_system", 109, 40_690, (511.0, 513.0), phase_ps=80_380),
+    Case("dither_step", 112, 41_667, (1002.5, 1004.5), dither_half_ps=13_670, windows=240,
+         numbers=(0, 255), wraps=True),
+    Case("dither_off_step", 113, 41_667, (1009.0, 1011.0), dither_en=0, dither_half_ps=13_670,
+         windows=20, wraps=True),
 ]
+
+# An unbroken run of windows with the dither off alternates 127 and 128, so its
+# numbers sum to 127.5 a window within a half.
+ALTERNATE_MEAN = 127.5
+
 
 @dataclass
 class LogicCase:
@@ -70,33 +86,42 @@ class LogicCase:
     tck_half_ps: int = 40_690
     min_test_count: int = 0
     wraps: bool = False
+    dither_en: int = 1
+    alternate_windows: int = 0
 
 
 # Each case guards its stimulus by the loads, windows and discards it must have run,
 # so that a case can't silently check less than it is named for. A discarded system
-# window is one per load, since every load lands in exactly one window.
+# window is one per load, since every load lands in exactly one window. The numbers
+# alternate in test mode, and alternate_windows is the least number of valid system
+# windows that a case must see with them alternating.
 LOGIC_CASES = [
     LogicCase("reload", 201, 77, loads=1, test_windows=5, test_valid=2, sys_discarded=1,
-              sys_windows=160),
+              sys_windows=160, alternate_windows=100),
     LogicCase("hold_read", 202, 140, loads=1, test_windows=4, test_valid=2, sys_discarded=1,
-              sys_windows=120),
+              sys_windows=120, alternate_windows=100),
     LogicCase("slow_tester", 203, 170, loads=0, test_windows=2, test_valid=1, sys_discarded=0,
               sys_windows=780, half_ps=25_000, jitter_ps=100, tck_half_ps=500_000,
-              min_test_count=1 << 16, wraps=True),
+              min_test_count=1 << 16, wraps=True, alternate_windows=700),
     LogicCase("tck_stopped", 204, 33, loads=0, test_windows=0, test_valid=0, sys_discarded=0,
               sys_windows=6),
     LogicCase("mid_window_load", 205, 100, loads=6, test_windows=8, test_valid=1,
-              sys_discarded=6, sys_windows=250),
+              sys_discarded=6, sys_windows=250, alternate_windows=200),
+    LogicCase("dither_switch", 206, 120, loads=0, test_windows=2, test_valid=1,
+              sys_discarded=0, sys_windows=80, alternate_windows=60),
+    LogicCase("dither_off", 207, 150, loads=1, test_windows=4, test_valid=2, sys_discarded=1,
+              sys_windows=120, dither_en=0, alternate_windows=120),
 ]
 
 
 # Lines that the testbenches print
 COUNTER_LINES = [
     re.compile(r"^case \w+: half period \d+ ps, jitter \d+ ps, duty offset -?\d+ ps, seed \d+$"),
-    re.compile(r"^window \d+: count \d+, edges \d+, tolerance \d+$"),
+    re.compile(r"^dither enable [01], half period \d+ ps while dith is high$"),
+    re.compile(r"^window \d+: count \d+, edges \d+, tolerance \d+, number \d+, dith cycles \d+$"),
     re.compile(r"^FAIL \w+.*$"),
     re.compile(r"^result \w+ windows \d+ saturated \d+ wrapped [01] count_sum \d+ "
-               r"edge_sum \d+ failures \d+$"),
+               r"edge_sum \d+ number_sum \d+ dith_sum \d+ numbers \d+ to \d+ failures \d+$"),
     FINISH,
 ]
 LOGIC_LINES = [
@@ -110,10 +135,13 @@ LOGIC_LINES = [
     re.compile(r"^FAIL \w+.*$"),
     re.compile(r"^result \w+ sys_windows \d+ sys_discarded \d+ test_windows \d+ test_valid \d+ "
                r"loads \d+ wrapped [01] max_test_count \d+ failures \d+$"),
+    re.compile(r"^numbers \w+ checked \d+ number_sum \d+ dith_sum \d+ alternate_windows \d+ "
+               r"alternate_sum \d+ alternate_runs \d+$"),
     FINISH,
 ]
 RESET_LINES = [
-    re.compile(r"^[a-z ,]+: count [01xz]{11} valid [01xz] tdo [01xz] trim [01xz]{8}, \d+ unknown bits$"),
+    re.compile(r"^[a-z ,]+: count [01xz]{11} valid [01xz] dither [01xz]{8} dith [01xz] tdo [01xz] "
+               r"trim [01xz]{8}, \d+ unknown bits$"),
     re.compile(r"^[a-z ,]+: \d+ cycles, \d+ output bits ever unknown, count (\d+|[xXzZ]), "
                r"trim (\d+|[xXzZ])$"),
     re.compile(r"^FAIL .*$"),
@@ -162,7 +190,8 @@ def run_case(work, image, case):
     """Run one counter case and return its failures."""
     arguments = [f"+case={case.name}", f"+seed={case.seed}", f"+half_ps={case.half_ps}",
                  f"+jitter_ps={case.jitter_ps}", f"+duty_ps={case.duty_ps}",
-                 f"+windows={case.windows}"]
+                 f"+windows={case.windows}", f"+dither_en={case.dither_en}",
+                 f"+dither_half_ps={case.dither_half_ps}"]
     if case.switch_edges:
         arguments += [f"+alternate_half_ps={case.alternate_half_ps}",
                       f"+switch_edges={case.switch_edges}"]
@@ -176,11 +205,13 @@ def run_case(work, image, case):
 
     # Read the case result
     results = re.findall(rf"^result {re.escape(case.name)} windows (\d+) saturated (\d+) "
-                         r"wrapped ([01]) count_sum (\d+) edge_sum (\d+) failures (\d+)$",
+                         r"wrapped ([01]) count_sum (\d+) edge_sum (\d+) number_sum (\d+) "
+                         r"dith_sum (\d+) numbers (\d+) to (\d+) failures (\d+)$",
                          output, re.M)
     if len(results) != 1:
         raise BenchError(f"case {case.name} printed {len(results)} result lines, not one")
-    windows, saturated, wrapped, count_sum, edge_sum, failures = map(int, results[0])
+    (windows, saturated, wrapped, count_sum, edge_sum, number_sum, dith_sum, lowest, highest,
+     failures) = map(int, results[0])
 
     # Check the stimulus rate, saturation and wrap
     mean = count_sum / windows if windows else float("nan")
@@ -195,9 +226,44 @@ def run_case(work, image, case):
         failures += 1
         print(f"  FAIL {case.name}: the wrapping instance {'did not wrap' if case.wraps else 'wrapped'} "
               "in a checked window", flush=True)
+
+    # Check the numbers and the pulses that carried them
+    failures += check_numbers(case.name, windows, number_sum, dith_sum)
+    if not case.dither_en:
+        failures += check_alternation(case.name, windows, number_sum, 1)
+    if case.numbers and (lowest > case.numbers[0] or highest < case.numbers[1]):
+        failures += 1
+        print(f"  FAIL {case.name}: numbers {lowest} to {highest}, the run must reach "
+              f"{case.numbers[0]} and {case.numbers[1]}", flush=True)
     print(f"case {case.name}: {windows} windows, mean count {mean:.2f}, edges {edge_sum}, "
+          f"mean number {number_sum / windows if windows else float('nan'):.3f}, "
           f"{'wrapped, ' if wrapped else ''}failures {failures}", flush=True)
     return failures
+
+
+def check_numbers(name, windows, number_sum, dith_sum):
+    """Check that dith was high for as many cycles as the windows' numbers sum to."""
+    if dith_sum == number_sum:
+        return 0
+    print(f"  FAIL {name}: dith high for {dith_sum} cycles in {windows} windows, numbers sum "
+          f"to {number_sum}", flush=True)
+    return 1
+
+
+def check_alternation(name, windows, number_sum, runs):
+    """Check the mean number of windows that alternate 127 and 128.
+
+    Each unbroken run of alternating windows sums to 127.5 a window within a half.
+    """
+    if windows == 0:
+        return 0
+    if abs(number_sum - ALTERNATE_MEAN * windows) > 0.5 * runs:
+        print(f"  FAIL {name}: mean number {number_sum / windows:.3f} over {windows} alternating "
+              f"windows in {runs} runs, {ALTERNATE_MEAN} expected", flush=True)
+        return 1
+    print(f"{name}: mean number {number_sum / windows:.4f} over {windows} alternating windows "
+          f"in {runs} runs", flush=True)
+    return 0
 
 
 def run_logic_case(work, image, case):
@@ -205,7 +271,7 @@ def run_logic_case(work, image, case):
     print(f"running {case.name}", flush=True)
     arguments = [f"+case={case.name}", f"+seed={case.seed}", f"+half_ps={case.half_ps}",
                  f"+jitter_ps={case.jitter_ps}", f"+stored={case.stored}",
-                 f"+tck_half_ps={case.tck_half_ps}"]
+                 f"+tck_half_ps={case.tck_half_ps}", f"+dither_en={case.dither_en}"]
     output = run(["vvp", "-n", str(image)] + arguments, work, work / f"{case.name}.log",
                  LOGIC_LINES)
     for line in output.splitlines():
@@ -220,6 +286,13 @@ def run_logic_case(work, image, case):
         raise BenchError(f"case {case.name} printed {len(results)} result lines, not one")
     (sys_windows, sys_discarded, test_windows, test_valid, loads, wrapped, max_test_count,
      failures) = map(int, results[0])
+    numbers = re.findall(rf"^numbers {re.escape(case.name)} checked (\d+) number_sum (\d+) "
+                         r"dith_sum (\d+) alternate_windows (\d+) alternate_sum (\d+) "
+                         r"alternate_runs (\d+)$", output, re.M)
+    if len(numbers) != 1:
+        raise BenchError(f"case {case.name} printed {len(numbers)} number lines, not one")
+    checked, number_sum, dith_sum, alternate_windows, alternate_sum, alternate_runs = map(
+        int, numbers[0])
 
     # Check that the stimulus ran as named
     expected = {"loads": (loads, case.loads), "tester windows": (test_windows, case.test_windows),
@@ -241,9 +314,22 @@ def run_logic_case(work, image, case):
         failures += 1
         print(f"  FAIL {case.name}: the rising-edge counter "
               f"{'did not wrap' if case.wraps else 'wrapped'} in a valid tester window", flush=True)
+
+    # Check the numbers and the mean of the alternating windows
+    if checked != sys_windows - sys_discarded:
+        failures += 1
+        print(f"  FAIL {case.name}: {checked} numbers checked in {sys_windows - sys_discarded} "
+              "valid system windows", flush=True)
+    failures += check_numbers(case.name, checked, number_sum, dith_sum)
+    if alternate_windows < case.alternate_windows:
+        failures += 1
+        print(f"  FAIL {case.name}: {alternate_windows} valid system windows with alternating "
+              f"numbers, at least {case.alternate_windows} expected", flush=True)
+    failures += check_alternation(case.name, alternate_windows, alternate_sum, alternate_runs)
     print(f"case {case.name}: {sys_windows} system windows ({sys_discarded} discarded), "
           f"{test_windows} tester windows ({test_valid} valid), {loads} loads, largest tester "
-          f"count {max_test_count}, {'wrapped, ' if wrapped else ''}failures {failures}", flush=True)
+          f"count {max_test_count}, {alternate_windows} alternating windows, "
+          f"{'wrapped, ' if wrapped else ''}failures {failures}", flush=True)
     return failures
 
 

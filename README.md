@@ -11,14 +11,16 @@ pepper-thermo is an on-die temperature-to-frequency sensor for class-D audio amp
       |a          |b                  |iosc       |ibias
    [Q1 x1]    [24 units]        +-----+-----------+------+     +--------+     +----------------+
       |           |             | relax_osc              |---->| buffer |---->| thermo_counter |--> count[10:0], valid
-     vss      [trimmed rppd     | C1, C2, 2 comparators, |     +--------+     +----------------+
-               ladder, 8 bits]  | latch, vref 0.4 V      |                        ^ sys_clk, rst_n
-                  |             +------------------------+
-                 vss
+     vss      [trimmed rppd     | C1, C2, steering pair, |     +--------+     | LFSR           |--> dither[7:0]
+               ladder, 8 bits]  | 2 comparators, latch,  |<-- dith -----------|                |
+                  |             | vref 0.4 V, dither leg |                    +----------------+
+                 vss            +------------------------+                        ^ sys_clk, rst_n, dither_en
    op-amp: + on b, - on a, output drives the PMOS gate line; start-up pulls the gate line and releases rdy
 ```
 
 The PTAT core (array, trimmed resistor with its switches, op-amp with its Miller capacitor and zero resistor, mirror and start-up) is drawn by `layout/ptat_core.py`. Every bench simulates the core as extracted from that layout. The oscillator, the buffer and the counter are still schematics.
+
+relax_osc holds its ramps, steering and dither leg in osc_ramp, and its comparators and latch in osc_comparator and osc_latch. A PMOS pair in saturation steers the charging current onto the ramp that charges. The conducting device holds iosc, the core leg's drain, near 0.7 V at a gate level that an NMOS follower sets below vref, so iosc follows neither the ramp nor the supply. The dither leg adds about 1/300 of the charging current while dith is high.
 
 ## Logic
 
@@ -30,17 +32,37 @@ thermo_logic is the sensor's digital part, which the flow synthesises. It joins 
 | sys_clk | in | 1 | | 12.288 MHz system clock |
 | tck | in | 1 | | tester clock, 0.47 to 12.288 MHz |
 | rst_n | in | 1 | asynchronous | asserted at once, released on each clock |
-| test_mode | in | 1 | asynchronous | starts a frame at its rise |
+| test_mode | in | 1 | asynchronous | starts a frame at its rise, and holds the numbers at 127 and 128 |
+| dither_en | in | 1 | asynchronous | numbers from the LFSR (1), or 127 and 128 in turn (0) |
 | tdi | in | 1 | tck | code and load enable |
 | stored_code | in | 8 | static | fuse code |
 | count | out | 11 | sys_clk | half-periods of the last window, at most 2047 |
 | valid | out | 1 | sys_clk | one-cycle strobe |
+| dither | out | 8 | sys_clk | number of the window on count, loaded with it |
+| dith | out | 1 | sys_clk | dither leg of the oscillator, high for the first d[n] cycles of window n |
 | tdo | out | 1 | tck | flag, count and code |
 | trim | out | 8 | sys_clk | resistor code |
 
 ### Normal operation
 
 After every reset the trim register holds the middle code 128 and then loads stored_code on the third system clock edge after release. The counter discards its first window after release and every window in which the trim code changed, so valid first rises two windows (41.7 µs) after release, at the stored code.
+
+Each window n carries a number d[n] from 0 to 255, where window 0 is the one that the second capture after reset closes, the first that valid can report. dith steers the oscillator's dither leg onto the charging current for the first d[n] system clock cycles of the window, so the window's count holds d[n] dither steps, and you remove them in the DSP with the number that dither shows beside the count. dither is loaded with count and is valid with it, so a discarded window leaves both unchanged.
+
+With dither_en high the numbers come from a 16-bit Galois LFSR that resets to 16'hACE1. For each window it takes eight steps, each of which shifts the state right by one and XORs 16'hB400 into it when the bit shifted out was 1, and d[n] is the low byte after window n's steps. The first numbers after reset are 196, 98, 59, 13, 187, 119, 31 and 191, and the sequence repeats every 65535 windows. With dither_en low, or while test_mode is high, the numbers are 127 in even windows and 128 in odd ones, so every mode has the mean 127.5 and the trim read sees the same mean frequency as the normal reading. The LFSR steps in every mode, so window n after reset always has the same number. dither_en and test_mode each pass two system clock flip-flops, and a change takes effect from the next window whose number is drawn after it.
+
+The counted window runs between two sampling edges, the system clock edges at which the oscillator counters are sampled for two captures 256 cycles apart. The buses pass two flip-flops, so each sample lies two cycles before the capture that uses it. The table gives the edges for window n in system clock cycles from its opening sample.
+
+| cycle | event |
+|---|---|
+| -1 | d[n] drawn, dith low |
+| 0 | opening sample, dith rises unless d[n] is 0 |
+| 2 | opening capture |
+| d[n] | dith falls, at cycle 255 at the latest |
+| 256 | closing sample, dith low |
+| 258 | closing capture, count and dither loaded, valid high for one cycle |
+
+The whole pulse therefore lies inside the counted window. dith comes from a flip-flop, so it has no glitches.
 
 ### Test mode
 
@@ -240,6 +262,8 @@ These targets run outside CI and record figures that the README and the design r
 | `make crossings` | the loop, startup and supply benches at the crossings of process and temperature |
 | `make conversion` | the conversion sweep and fit on transistors |
 | `make model CORNER=slow` | the model bench at one corner |
+| `make model-mismatch` | the model bench on 8 mismatch samples at the slow corner, for its supply line by block |
+| `make tone-dither-off` | the tone rows' sweep with the dither off, on the model figures of a `make check` run |
 | `make plots BUILD=... RUN=...` | the datasheet's plots from a CI run's build folder, named by RUN (needs matplotlib) |
 | `python3 bench/flow.py` | the stock OpenROAD flow on the sensor logic, in `build/flow` |
 
@@ -252,8 +276,8 @@ These targets run outside CI and record figures that the README and the design r
 | `bench/` | ngspice decks, one per row, and the bench scripts |
 | `rtl/` | the counter, the test-mode logic and their top in SystemVerilog |
 | `flow/` | the flow's configuration and constraints for the sensor logic |
-| `thermo/` | frequency extraction, trim computation, count-to-temperature conversion, the model and tone recovery |
-| `scripts/` | the conversion sweep and fit, the crossings, the datasheet plots, the layout picture and the CPU time report |
+| `thermo/` | frequency extraction, trim computation, count-to-temperature conversion, the model, the jitter estimate and tone recovery |
+| `scripts/` | the conversion sweep and fit, the crossings, the tone sweep, the datasheet plots, the layout picture and the CPU time report |
 | `tests/` | pytest cases and the planted faults |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `doc/` | the datasheet and its plots, the design review table and the design failures |

@@ -25,11 +25,13 @@ Every figure in this datasheet comes from the CI run named in its table or plot.
       |a          |b                  |iosc       |ibias
    [Q1 x1]    [24 units]        +-----+-----------+------+     +--------+     +--------------+
       |           |             | relax_osc              |---->| buffer |---->| thermo_logic |--> count, valid
-     vss      [trimmed rppd     | C1, C2, 2 comparators, |     +--------+     |              |--> tdo
-               ladder, 8 bits]  | latch, vref 0.4 V      |                    |              |--> trim[7:0]
-                  |             +------------------------+                    +--------------+
-                 vss                                                            ^ sys_clk, tck, tdi,
-   op-amp: + on b, - on a, output drives the PMOS gate line                       test_mode, rst_n,
+     vss      [trimmed rppd     | C1, C2, steering pair, |     +--------+     |              |--> dither[7:0]
+               ladder, 8 bits]  | 2 comparators, latch,  |<-- dith -----------|              |--> tdo
+                  |             | vref 0.4 V, dither leg |                    |              |--> trim[7:0]
+                 vss            +------------------------+                    +--------------+
+   op-amp: + on b, - on a, output drives the PMOS gate line                       ^ sys_clk, tck, tdi,
+                                                                                  test_mode, rst_n,
+                                                                                  dither_en,
                                                                                   stored_code[7:0]
 ```
 
@@ -43,6 +45,7 @@ The analog part, thermo_top:
 | vss | supply | ground |
 | vref | input | 0.4 V threshold from the chip's reference, through at most 10 kΩ |
 | trim7 to trim0 | input | resistor code from thermo_logic, most significant bit first |
+| dith | input | dither leg from thermo_logic, high for the first d[n] system clock cycles of window n |
 | clk_out | output | oscillator clock, rail to rail, drives one standard-cell input |
 
 The digital part, thermo_logic:
@@ -53,11 +56,14 @@ The digital part, thermo_logic:
 | sys_clk | input | 1 | | 12.288 MHz system clock |
 | tck | input | 1 | | tester clock, 0.47 to 12.288 MHz |
 | rst_n | input | 1 | asynchronous | asserted at once, released on each clock |
-| test_mode | input | 1 | asynchronous | starts a test frame at its rise |
+| test_mode | input | 1 | asynchronous | starts a test frame at its rise, and holds the dither numbers at 127 and 128 |
+| dither_en | input | 1 | asynchronous | dither numbers from the LFSR (1), or 127 and 128 in turn (0) |
 | tdi | input | 1 | tck | trim code and load enable |
 | stored_code | input | 8 | static | trim code from the fuses |
 | count | output | 11 | sys_clk | half-periods of the last window, at most 2047 |
 | valid | output | 1 | sys_clk | one-cycle strobe for each new count |
+| dither | output | 8 | sys_clk | dither number d[n] of the window on count, loaded with it |
+| dith | output | 1 | sys_clk | drives the analog part's dith |
 | tdo | output | 1 | tck | window flag, raw count and code |
 | trim | output | 8 | sys_clk | resistor code, 128 in reset |
 

@@ -110,7 +110,37 @@ Each deck now sets its start values from the run's own temperature (`alterparam 
 
 ## Low supply end at the slow corner
 
-This failure is not fixed yet. The supply bench on the extracted core at the slow corner reads 0.41 °C high at 1.08 V against 1.2 V at 27 °C and code 128, and 0.55 °C high at -20 °C and code 225, where a slow part trims. The plan allows 0.3 °C for each supply end. The loop offset is 0.050 mV at 1.08 V and 0.044 mV at 1.32 V in the same run, so the loop is not the cause. The ladder switches' on-resistance moves R by at most 0.03 % between the ends, about 0.1 °C. The rest lies in the oscillator and its leg, and is not found yet. The locked supply_shift row (1 °C between 1.08 and 1.32 V) holds at every corner.
+The NMOS steering switches passed the charging current onto a ramp at up to 0.4 V with their gates at VDD, so iosc followed the ramp, and at the slow corner, 1.08 V and -20 °C the switch near the top of the ramp had about 0.1 V of overdrive. With the old switches the supply bench read 0.41 °C high at the slow corner's low end at 27 °C, and the trim bench's error at 1.08 V spread with a sigma of 0.34 °C over the samples. The model's first block runs named the block that moves. In a `signoff sim` of the model bench at tt on the old oscillator, the ramp started 27 mV above ground in the ramp bench and 62 mV in the sensor, and the charging current on the ramp ran 13 % below the core's DC current. Each change of ramp dropped iosc by 0.4 V, and the cascode's gate line (`follow`), driven by a 0.5 µA follower, swung 59 mV with it.
+
+The ramps are now steered by a PMOS pair in saturation, whose common source is iosc. The conducting device holds iosc at a gate level plus its source-gate voltage, near 0.7 V, so iosc follows neither the ramp nor the supply. The gate level is an NMOS follower below vref, so it rises with temperature and with a fast process as the pair's source-gate voltage falls. Four tries set the pair.
+
+1. W/L = 2 (1 µm by 0.5 µm) with half-width dummies held iosc at 0.79 V. The leg lost 0.15 % of its current at 1.08 V, since the cascode then runs in triode and the leg's drain follows iosc, and the supply bench gave 1.29, 1.30 and 1.34 °C at tt, slow and fast, against the 1 °C row.
+2. Cross-coupled gate drivers, so that the new device turns on before the old one turns off, kept iosc from jumping but sent the overlap's current into the ramp that is released, for a time that follows the supply. The supply bench gave 3.2 to 3.4 °C.
+3. W/L = 8 with no dummies gave 0.09, 0.18 and 0.09 °C, but the trim bench at the slow corner read 2.97 °C low at 125 °C and 1.08 V in its first sample, against 2.5 °C. There the slow process's leg carries 5.9 µA at code 246, and it kept only 0.06 V beyond saturation below iosc at 0.76 V.
+4. W/L = 16, a gate level from a follower of 100 µm at 2 µA, and dummies of one eighth of the pair's width whose gates follow the steering lines, which cancel the part of the gate edge's overlap charge that follows the supply. The pair kept 0.08 V beyond saturation at the top of the ramp at the slow corner, 1.08 V and -20 °C, but iosc rose to 0.71 V at the slow process and 125 °C, and the trim bench's first slow sample read -2.04 °C at 125 °C and 1.08 V.
+5. The same pair and dummies with the gate level from a follower of 20 µm at 1 µA, about 30 mV lower. The supply bench gives 0.053, 0.060 and 0.088 °C at tt, slow and fast, and three samples of the trim bench at the slow corner give 1.55, 1.17 and 0.75 °C, each worst at 125 °C and 1.08 V.
+
+iosc now sits above node a, so the core's cascode runs in triode and the leg's drain follows iosc. The leg then sees 0.14 V less drain-source voltage than the core pair at 125 °C, and at the slow process, 1.08 V and 125 °C, where its current is highest, it still loses about 0.3 % of its current against 1.32 V. That is the remaining low-supply error of the trim bench at the slow corner's 125 °C, and it stays listed as supply_end_budget. The pair's margin at the top of the ramp and the leg's margin at 125 °C trade against each other through the gate level. The model bench prints each device's drain-source voltage against its saturation voltage at its corner's own temperature and supply, with the ramp at 0.45 V. At the slow corner, 1.08 V and -20 °C the leg keeps 0.13 V and the core pair 0.19 V beyond saturation, and the steering device 0.06 V, under the 0.1 V that the design review asks for, which stays listed as steering_margin.
+
+## Dither leg's share drifted over temperature
+
+The first dither leg mirrored an eighth of a bias unit through a long NMOS (0.5/8 µm) into a PMOS diode, and took a third of that diode's width. In the model bench at the fast corner its share of the charging current fell from 1.42 % at -20 °C to 1.07 % at 125 °C, since a long or narrow device's threshold differs from its mirror's and weak-inversion currents turn that into a ratio that moves with temperature. The mean dither of 127.5 cycles then moves the reading by about 0.16 °C at 125 °C after the trim. The leg now mirrors one bias unit (1/2 µm) into a PMOS diode of 50 fingers of 1/2 µm and takes one such finger. Its share stays between 0.35 and 0.41 % at every corner and temperature, and the model bench's dither line reads the rest.
+
+## Ramp bench stalled in its reference diode
+
+The model bench's ramp run at the fast corner stopped with "Timestep too small" at the bench's own reference diode (node legref), which an ideal current source feeds. A 1 pF capacitor from each reference diode to vdd steadies it, and the bench's currents are unchanged.
+
+## Loop bench lost its operating point with the steering pair
+
+On the oscillator with the steering pair, the loop bench lost its operating point at the slow corner, and at the fast corner the operating point settled with the latch half over, so the bench's own check gave a margin of 0. Source stepping stalled where the start-up's rdy and the oscillator's reset gate, which rdy drives, sat between their states, and where ramp1, held only by junctions, floated at -20 °C. The bench now gives the oscillator's rdy from a bench source, holds ramp1 at ground and ramp2 at vref/2 through 1 kΩ, holds q high and qb low through 1 kΩ, and sets start values for the steering gates, the gate level, iosc and the comparators' stages. The core's rdy is still loaded and checked. The margins are 66.6°, 71.3° and 61.3° at tt, slow and fast, as before the pair.
+
+## Count at the middle code fell to the row's edge
+
+With the steering pair the oscillator ran about 2 % slower, since the ramp no longer gains the step that iosc handed to it at each change of ramp, and the top bench at tt counted 490 at code 128, at the edge of the 490 to 510 row. The timing capacitors went from 15.2 to 15.0 µm a side.
+
+## Tone rows without the dither over the whole sweep
+
+Over the tone rows' whole sweep, with the dither off (127 and 128 in turn), the 12 kHz tone misses at every corner. A `python3 scripts/tone_sweep.py --dither off` run on the model figures of the design runs of this change gave, at -20, 27 and 125 °C, 70 to 88 % and 79° without jitter, and 2.8 to 5.3 % and up to 2.8° with the jitter estimate from `.noise`. With the dither on the same sweeps stay within 4.1 % and 2.5°. `make tone-dither-off` runs the same sweep on the model figures of a `make check` run.
 
 ## CI above 30 minutes
 
@@ -120,20 +150,19 @@ A fourth attempt took the top bench to steps of at most 0.3 ns. Its runs with `s
 
 ## Conversion misses its own table at 100 °C
 
-This failure is not fixed yet. The conversion refitted on the extracted core (`make conversion`) misses its own table by 0.117 K at 100 °C, against the 0.1 K of its pytest case. Between 100 and 125 °C the frequency rises faster than a parabola, by about 0.03 %, which the fixed second-order conversion of the plan can't follow. The miss is small against the error budget, and the pytest case stays in as an expected failure that is listed in `signoff/pending`.
-
+This failure is not fixed. The conversion refitted on the sensor with the steering pair (`make conversion`) misses its own table by 0.119 K at 100 °C, against the 0.1 K of its pytest case. Between 75 and 125 °C the frequency rises faster than a parabola, which the fixed second-order conversion of the plan can't follow. A refit on the pair of W/L = 8 missed by 0.080 K, and the one before the pair by 0.117 K. The miss is small against the error budget, and the pytest case stays in as an expected failure that is listed in `signoff/pending`.
 
 ## Model and transistors disagree on the oscillator's half period
 
-This failure is not fixed. The model bench predicts f = 1 / (2 (C Vref / I + td)) from block figures of the same corner and compares it with the whole oscillator on transistors at -20, 27 and 125 °C. Five forms of the block figures were tried, each on the typical corner with the extracted core (`signoff sim` of the model bench at tt).
+This failure is not fixed. The model predicts the half period as C (V_fire - V_start) / I + td, with every term from a block run of its own. I is the core's oscillator leg steered into a ramp held at vref/2, C, V_start and V_fire come from the ramp bench (osc_ramp and both comparators, with the latch set and reset from a bench clock and the charging current from a bench PMOS leg), and td comes from relax_osc on the same bench leg, from the ramp's crossing of vref to the other ramp's start. It is compared with the whole circuit at -20, 10, 27, 75 and 125 °C at 1.2 V. Earlier forms of the model, which took C, td and a leg ratio from the very runs that they were compared with, are no longer kept. Each try below is a `signoff sim` of the model bench on the extracted core.
 
-1. C from the ramp's slope over the middle half of the threshold with the current through the probe, I from the operating point at the ramp's mean voltage, and td from the threshold crossing to the other ramp's start. The model read 4.9 to 10.2 °C low. The leg node, about 60 fF in the extracted core, rides on the charging ramp and takes 14 % of the leg current, and each switch hands its charge to the next ramp.
-2. The leg current measured over whole periods in the same run (the leg ratio, 0.998 of the operating point, since the switching disturbs the mirror), and the delay weighted by the ramp's slope before the crossing. The model read 2.1 to 3.9 °C low.
-3. The delay weighted by the charge that the ramp gathers from the crossing to the opening of its own steering switch. The model read 1.02, 1.20 and 1.04 °C high at -20, 27 and 125 °C at tt. In the CI runs of commits bf3492c and 554b23e, which keep this form, it read 1.02, 1.25 and 1.04 °C high at tt, 0.80, 0.69 and 0.46 °C at slow and 0.77, 1.56 and 1.69 °C at fast.
-4. C as the charge through the probe from the ramp's start to its crossing. The model read up to 1.45 °C high, and the supply ends moved by 1.3 °C, since the charge integrates the switching spikes.
-5. The slope fitted over the upper half of the threshold. The model read from -2.9 to +0.3 °C.
+1. The block runs on the NMOS-steered oscillator, with C as the ramp's probed current over its slope and V_fire as vref at the crossing, read 6.1 to 10.5 °C high at tt. The ramp started 27 mV up in the ramp bench and 62 mV up in the sensor, and the current on the ramp ran 13 % below the core's DC current, because iosc followed the ramp and kicked the cascode's gate line (see "Low supply end at the slow corner"). This led to the steering pair that holds iosc fixed.
+2. On the steering pair, V_fire taken as the value of the ramp's fitted line at the crossing, and I taken through the pair into a ramp held at vref/2, the model read -0.35 to -2.44 °C at tt. The current on the ramp ran up to 1.7 % above the leg's mean, since the pair's channel charge goes partly into the ramp that is released.
+3. C taken as the leg's mean current over a whole period over the slope, which holds that share, gave -0.29 to -0.53 °C at tt on the pair of W/L = 8.
+4. A bench leg whose cascode gate is driven by a follower of the core's size, in place of a stiff source, gave -0.49 to -1.23 °C at tt, and was dropped.
+5. On the final pair (W/L = 16, with dummies) and with the latch of the ramp bench driven from the bench clock, the model reads -0.38 to -1.42 °C at tt, -0.27 to +0.43 °C and -0.82 °C at 125 °C at slow, and -0.29 to -0.55 °C at fast.
 
-The bench keeps form 3, whose error is nearly constant over temperature (about 0.36 % of frequency), so it lies in a charge per half period that none of the block figures holds. The switches' injected charge is the likely source. A leg node held at a fixed voltage (a cascode in the oscillator) would remove the charge sharing that forms 2 and 3 correct for, but it changes the oscillator and every bench and was not tried. model_agreement stays in `signoff/pending` with its best figures, 1.25, 0.80 and 1.69 °C at tt, slow and fast in the CI run of commit 554b23e.
+The oscillator on the bench leg runs 0.02 to 0.22 % slower than the same oscillator on the core's leg, and the ramp bench's terms reproduce the oscillator on the bench leg only to about 0.1 %. Both are differences in how the current source answers the switching of the pair, which no DC block run holds. model_agreement stays in `signoff/pending` with its best figures.
 
 ## Tester frame started late after reset
 
