@@ -111,6 +111,7 @@ DECK = """Trim bench at one corner and sample
 .include "{header}"
 .include "{netlist}"
 .include "{start_values}"
+.include "{node_shunt}"
 {standard_cells}{levels_above}
 
 * Every source ramps from 0 at t = 0 when ramp = 1, and is flat when ramp = 0.
@@ -176,7 +177,8 @@ def write_deck(path, header, netlist, pdk_root):
     Path(path).write_text(DECK.format(header=header, netlist=netlist,
                                       standard_cells=standard_cells, levels_above=levels_above,
                                       ramp_s=RAMP_S, trim_sources=sources,
-                                      start_values=ROOT / "bench" / "start_values.inc"))
+                                      start_values=ROOT / "bench" / "start_values.inc",
+                                      node_shunt=ROOT / "bench" / "node_shunt.inc"))
 
 
 def spice_lines(path, parents=()):

@@ -68,7 +68,7 @@ In the CI run of commit 16f0ef9, the loop bench with the op-amp's inputs swapped
 
 ## Trim bench transient stalled in Q1 at the fast corner
 
-This failure is only avoided, not fixed. In the CI runs of commits 16f0ef9 and e3c3a2e, fast sample 12 stopped with "Timestep too small" in Q1 of the array at 27 °C and 1.08 V, 0.84 µs into the run, at code 0. It is the same bipolar stall as the one met at start-up, now in a mismatch sample with the lowest ladder code. In the CI run of commit d165da0, with the extracted core and a node shunt in every simulation, fast samples 3 and 5 stalled in the same way. Both ran to the end without the shunt (`python3 bench/trim.py` on the CI run's sample decks, with the shunt taken out of the header), so the trim bench runs without it. In the CI run of commit 64f0d3e all 60 samples ran to the end. The stall itself, in the kit's VBIC model of the array, is not mended, and a mismatch sample outside CI can still meet it.
+This failure is only avoided, not fixed. In the CI runs of commits 16f0ef9 and e3c3a2e, fast sample 12 stopped with "Timestep too small" in Q1 of the array at 27 °C and 1.08 V, 0.84 µs into the run, at code 0. It is the same bipolar stall as the one met at start-up, now in a mismatch sample with the lowest ladder code. In the CI run of commit d165da0, with the extracted core and a node shunt in every simulation, fast samples 3 and 5 stalled in the same way. Both ran to the end without the shunt (`python3 bench/trim.py` on the CI run's sample decks, with the shunt taken out of the header), so the trim bench runs without it. In the CI run of commit 64f0d3e all 60 samples ran to the end. The stall itself, in the kit's VBIC model of the array, is not mended, and a mismatch sample outside CI can still meet it. With the steering pair, the trim bench at the slow corner lost its operating point in 14 to 42 tries a sample over three samples, and one condition needed 19 of its 25 start values. Source stepping stalled near 5 % of the supply, where the gate level and the pair leave iosc on junctions alone. The trim bench now includes the shunt again. Three slow samples then needed no second start value, and fast samples 1 to 6, samples 3 and 5 among them, ran to the end.
 
 ## Oscillator-leg ratio drifted with the mirror's mismatch
 
@@ -120,7 +120,9 @@ The ramps are now steered by a PMOS pair in saturation, whose common source is i
 4. W/L = 16, a gate level from a follower of 100 µm at 2 µA, and dummies of one eighth of the pair's width whose gates follow the steering lines, which cancel the part of the gate edge's overlap charge that follows the supply. The pair kept 0.08 V beyond saturation at the top of the ramp at the slow corner, 1.08 V and -20 °C, but iosc rose to 0.71 V at the slow process and 125 °C, and the trim bench's first slow sample read -2.04 °C at 125 °C and 1.08 V.
 5. The same pair and dummies with the gate level from a follower of 20 µm at 1 µA, about 30 mV lower. The supply bench gives 0.053, 0.060 and 0.088 °C at tt, slow and fast, and three samples of the trim bench at the slow corner give 1.55, 1.17 and 0.75 °C, each worst at 125 °C and 1.08 V.
 
-iosc now sits above node a, so the core's cascode runs in triode and the leg's drain follows iosc. The leg then sees 0.14 V less drain-source voltage than the core pair at 125 °C, and at the slow process, 1.08 V and 125 °C, where its current is highest, it still loses about 0.3 % of its current against 1.32 V. That is the remaining low-supply error of the trim bench at the slow corner's 125 °C, and it stays listed as supply_end_budget. The pair's margin at the top of the ramp and the leg's margin at 125 °C trade against each other through the gate level. The model bench prints each device's drain-source voltage against its saturation voltage at its corner's own temperature and supply, with the ramp at 0.45 V. At the slow corner, 1.08 V and -20 °C the leg keeps 0.13 V and the core pair 0.19 V beyond saturation, and the steering device 0.06 V, under the 0.1 V that the design review asks for, which stays listed as steering_margin.
+iosc now sits above node a, so the core's cascode runs in triode and the leg's drain follows iosc. The leg then sees 0.14 V less drain-source voltage than the core pair at 125 °C, and at the slow process, 1.08 V and 125 °C, where its current is highest, it still loses about 0.3 % of its current against 1.32 V. That is the remaining low-supply error of the trim bench at the slow corner's 125 °C, and it stays listed as supply_end_budget. The pair's margin at the top of the ramp and the leg's margin at 125 °C trade against each other through the gate level. `make model-mismatch` ran the model bench on 8 mismatch samples at the slow corner, on the final pair before the trim bench took the node shunt. Six samples gave the model's supply line by block at 1.08 V against 1.2 V at 27 °C, from -0.06 to -0.59 °C in all. The ramp bench's C, the leg's mean current over a period over the ramp's slope, carries that spread (-0.08 to -0.64 °C), while the core current (-0.11 to -0.18 °C), V_start (+0.67 to +0.73 °C), V_fire (-0.16 to -0.18 °C) and the delay (-0.35 to -0.40 °C) stay within 0.07 °C of their means. So the block that moves from sample to sample is the ramp, through the share of the pair's switching charge that reaches it. Samples 2 and 5 lost the whole circuit's operating point, which the node shunt has since fixed in the trim bench's deck that the model bench shares; they were not run again.
+
+The model bench prints each device's drain-source voltage against its saturation voltage at its corner's own temperature and supply, with the ramp at 0.45 V. At the slow corner, 1.08 V and -20 °C the leg keeps 0.13 V and the core pair 0.19 V beyond saturation, and the steering device 0.06 V, under the 0.1 V that the design review asks for, which stays listed as steering_margin.
 
 ## Dither leg's share drifted over temperature
 
