@@ -458,9 +458,16 @@ def delay_run(block, point, temperature_c, supply_v, estimate_hz, periods=MEASUR
         rises = crossing_times(time, waves[0], supply_v / 2.0, "rising")
         if rises.size >= trim_bench.FIRST_RISE + periods:
             break
-        if attempt == RUN_ATTEMPTS - 1 or rises.size < 2:
-            raise BenchError(f"{label}: {rises.size} rises in {stop_s * 1e6:.3f} us")
-        stop_s = trim_bench.run_length((rises.size - 1) / (rises[-1] - rises[0]), periods)
+        if attempt == RUN_ATTEMPTS - 1:
+            raise BenchError(f"{label}: {rises.size} rises in {stop_s * 1e6:.3f} us after "
+                             f"{RUN_ATTEMPTS} runs")
+
+        # Size a longer run from the rises seen, or four times longer without two of them
+        if rises.size >= 2:
+            stop_s = trim_bench.run_length((rises.size - 1) / (rises[-1] - rises[0]), periods)
+        else:
+            stop_s *= 4.0
+        progress(f"{label}: {rises.size} rises, running again for {stop_s * 1e6:.3f} us")
     return oscillator_figures(time, waves, supply_v, periods, label)
 
 

@@ -57,6 +57,10 @@ save v(osc) v(sysclk) v(valid) v(count10) v(count9) v(count8) v(count7) v(count6
 * the next one at rise 514 (22.516 us). The run ends after that valid pulse.
 * Steps of at most 0.3 ns keep the fast corner under 10 minutes. The same steps stalled the
 * startup bench's bipolar models at the fast corner, so that bench keeps 0.2 ns.
+* gmin a little off ngspice's default, since the deck can't try the operating point again
+* The default lost the operating point at the slow corner, and 2 pS across each junction
+* moves the ramp's current by under a millionth.
+option gmin=2e-12
 tran 0.1n 22.7u 0 0.3n
 set wr_singlescale
 set wr_vecnames

@@ -75,6 +75,13 @@ START_SHIFTS_V = tuple((gate, core) for core in (0.0, 0.02, -0.02, 0.04, -0.04)
 
 OPERATING_POINT_FAILURE = "operating point could not be simulated"
 
+# Junction conductances for the operating point, ngspice's default first
+# With the steering pair, the operating point at the slow corner fails for some samples and
+# conditions and converges after any small change of the solver's path, so a failed one is
+# tried again with gmin a little off its default. A conductance of 2 pS or less across each
+# junction moves the ramp's current by under a millionth.
+GMIN_TRIES = ("1e-12", "2e-12", "5e-13", "1e-13")
+
 # ngspice's words for a transient that did not converge, or a process that stopped
 CONVERGENCE_FAILURE = ("Timestep too small", "simulation(s) aborted", "doAnalyses",
                        "ngspice stopped", "ngspice has stopped")
@@ -457,21 +464,27 @@ class Sensor:
         # Stop ngspice from replacing a failed operating point with a transient one
         self.session.command("optran 1 1 1 0 10u 0")
 
-        # Try the next start values after a failed operating point
+        # Try other junction conductances, then the next start values, after a failed
+        # operating point
         shifts = [(self.applied["gateshift"], self.applied["coreshift"])]
         shifts += [shift for shift in START_SHIFTS_V if shift not in shifts]
-        for index, shift_v in enumerate(shifts):
+        attempts = [(shifts[0], gmin) for gmin in GMIN_TRIES]
+        attempts += [(shift_v, GMIN_TRIES[0]) for shift_v in shifts[1:]]
+        for index, (shift_v, gmin) in enumerate(attempts):
             if index:
                 progress(f"operating point failed, starting the gate line {shift_v[0]:+g} V "
-                         f"and the core nodes {shift_v[1]:+g} V from their guesses")
-                self._shift_start(shift_v)
+                         f"and the core nodes {shift_v[1]:+g} V from their guesses, with gmin "
+                         f"{gmin}")
+                if shift_v != (self.applied["gateshift"], self.applied["coreshift"]):
+                    self._shift_start(shift_v)
+            self.session.command(f"option gmin={gmin}")
             self.session.command("destroy all")
             try:
                 self.session.command(f"tran {TIME_STEP} {stop_s:.4e} 0 {MAX_STEP}")
                 break
             except SpiceError as error:
                 if OPERATING_POINT_FAILURE not in str(error) or self.applied["ramp"] \
-                        or index == len(shifts) - 1:
+                        or index == len(attempts) - 1:
                     raise
 
         # Make sure the run is a new one that reached its end
