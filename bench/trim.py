@@ -77,10 +77,10 @@ OPERATING_POINT_FAILURE = "operating point could not be simulated"
 
 # Junction conductances for the operating point, ngspice's default first
 # With the steering pair, the operating point at the slow corner fails for some samples and
-# conditions and converges after any small change of the solver's path, so a failed one is
-# tried again with gmin a little off its default. A conductance of 2 pS or less across each
-# junction moves the ramp's current by under a millionth.
-GMIN_TRIES = ("1e-12", "2e-12", "5e-13", "1e-13")
+# conditions and converges after a small change of the solver's path, so a failed one is
+# tried again with gmin off its default at each start value. A conductance of 10 pS across
+# each junction moves the ramp's current by under 10 ppm.
+GMIN_TRIES = ("1e-12", "3e-12", "1e-11", "2e-12", "5e-13", "1e-13")
 
 # ngspice's words for a transient that did not converge, or a process that stopped
 CONVERGENCE_FAILURE = ("Timestep too small", "simulation(s) aborted", "doAnalyses",
@@ -468,8 +468,7 @@ class Sensor:
         # operating point
         shifts = [(self.applied["gateshift"], self.applied["coreshift"])]
         shifts += [shift for shift in START_SHIFTS_V if shift not in shifts]
-        attempts = [(shifts[0], gmin) for gmin in GMIN_TRIES]
-        attempts += [(shift_v, GMIN_TRIES[0]) for shift_v in shifts[1:]]
+        attempts = [(shift_v, gmin) for shift_v in shifts for gmin in GMIN_TRIES]
         for index, (shift_v, gmin) in enumerate(attempts):
             if index:
                 progress(f"operating point failed, starting the gate line {shift_v[0]:+g} V "

@@ -131,37 +131,61 @@ Rows that are not met are listed with their reasons in `signoff/pending`. model_
 
 ## Model
 
-`thermo/model.py` holds the model's equations and `thermo/tone.py` the counter's quantization and the tone demodulation. The model bench, `bench/model.py`, simulates at each corner the core's oscillator-leg current I(T) at the ramp's mean voltage at seven temperatures from -20 to 125 °C, and the whole oscillator at -20, 27 and 125 °C and at both supply ends at 27 °C, with a probe in the charging current. From those runs it takes the ramp capacitance C as the probe's current over the ramp's slope, the leg current over whole periods, and the comparator and latch delay td from the ramp's threshold crossing to the other ramp's start. It then predicts f(T) = 1 / (2 (C Vref / I + td)), compares it with the transistors, and prints the figures below, here from the CI run of commit 554b23e. The delay is weighted by the share of the leg current that the ramp gathers during it.
+`thermo/model.py` holds the model's equations, `thermo/jitter.py` the jitter from the noise spectra, and `thermo/tone.py` the counter with its dither, the recovery and the tone rows' sweep. The model bench, `bench/model.py` with the decks of `bench/model_blocks.py`, builds the model at each corner from block runs alone and compares it with the whole circuit. The half period is
+
+t_half = C (V_fire - V_start) / I + td
+
+| block run | circuit | gives |
+|---|---|---|
+| core | the extracted core, its leg steered by osc_ramp into a ramp held at vref/2, at seven temperatures from -20 to 125 °C at 1.2 V and at both supply ends at 27 °C, with `.noise` at -20, 27 and 125 °C | I(T, VDD), the ramp's leakage, Q1's VBE, the noise spectra of the leg current and the comparator |
+| ramp | osc_ramp with both comparators and the vref decoupling, its latch set and reset from a bench clock at the oscillator's half period, its current from a bench PMOS leg of the core's leg size | C as the leg's mean current over the ramp's slope, V_start as the ramp's fitted line where its steering line rises, V_fire as the same line at the crossing of vref, and the dither leg's share |
+| delay | relax_osc on the same bench leg | td from the ramp's crossing of vref to the other ramp's start, and the frequency with the dither line low, high and toggled |
+| whole circuit | thermo_top with the extracted core at -20, 10, 27, 75 and 125 °C at 1.2 V | the frequencies that the model is compared with, and nothing else |
+
+The model's supply line comes from the block runs at both supply ends, and the bench prints each block's share of it. The jitter is an estimate from `.noise`, thermal and flicker, gathered over one window through the window's response (`thermo/jitter.py`), and the tone rows add it as a seeded random walk. The counter in the model carries the dither, with the step s from the ramp run and the switching charge of each pulse from the delay run. The table gives the bench's figures from the CI run of commit 6a1fba9.
 
 | figure | tt | slow | fast | how |
 |---|---|---|---|---|
-| agree_c | 1.25 °C | 0.80 °C | 1.69 °C | model against transistors, as temperature |
-| jitter_estimate_ps, per half-period | 56.6 ps | 67.1 ps | 47.0 ps | estimate from .noise of the comparator input and the charging current, flicker left out |
-| jitter_estimate_window_halfperiods | 0.031 | 0.028 | 0.034 | the same, gathered over one window |
-| q1_sensitivity | -4.83 | -4.65 | -5.20 | reading per kelvin of Q1 alone, from the per-unit temperature map |
+| agree_c | 0.55 °C | 0.51 °C | 0.41 °C | worst of the five temperatures, model against transistors |
+| dither step, -20 to 125 °C | 1/176 to 1/126 | 1/222 to 1/158 | 1/139 to 1/103 | half-period a system clock cycle, from the ramp run |
+| dither_pulse_charge | -0.0052 | -0.0024 | -0.0075 | half-period a pulse, from the delay run |
+| dither_mode_difference_pct | 0.000006 % | 0.000005 % | 0.000007 % | mean frequency of the LFSR sequence against the alternating mean |
+| jitter a window, -20, 27 and 125 °C | 0.083, 0.095, 0.123 | 0.076, 0.085, 0.108 | 0.095, 0.109, 0.143 | half-periods rms, estimate from `.noise`, flicker included (white alone 0.024 to 0.036) |
+| tone_amp_err_pct, tone_phase_err_deg | 4.05 %, 2.22° | 4.11 %, 1.94° | 4.01 %, 2.10° | worst over the whole sweep at -20, 27 and 125 °C, with no jitter and with the estimate |
+| 12 kHz rms at 125 °C, with the estimate | 1.03 %, 0.59° | 0.99 %, 0.58° | 1.10 %, 0.63° | rms over the 1440 cases of one sweep |
+| 400 Hz rms at 125 °C, with the estimate | 0.30 % | 0.28 % | 0.36 % | the same |
+| hd3_cancellation_db | 24.9 dB | 25.4 dB | 25.2 dB | how far cancelling with the recovered tone lowers HD3, at the worst errors |
+| q1_sensitivity | -4.81 | -4.54 | -5.26 | reading per kelvin of Q1 alone, from the corner's own VBE |
 | map_gradient_error_k | 0.021 K | 0.023 K | 0.018 K | 1 K gradient across the 24 units, against their mean |
-| tone_amp_err_pct, tone_phase_err_deg | 1.97 %, 0.56° | 1.98 %, 0.47° | 4.56 %, 0.80° | 0.32 °C rms at 400 Hz and 12 kHz, 200 ms at 48 kS/s, 10 count offsets and 4 start phases, seeded jitter |
-| hd3_db | -67.96 dB | -67.96 dB | -67.96 dB | 20 lg(1250 ppm/°C × 0.32 °C) |
-| hd3_cancellation_db | 33.1 dB | 33.4 dB | 26.4 dB | how far cancelling with the recovered tone lowers HD3, at the worst errors |
+| headroom_spare_v | 0.054 V | 0.062 V | 0.030 V | least margin beyond saturation of the leg, the core pair and the steering device at the corner's own temperature and supply |
 
-The noise runs also check that the rppd segment makes its thermal noise (ratio 1.000 to 4kTR at every corner). The budget by line is in the datasheet.
+The tone rows' sweep runs over tone phases 0 to 90° in steps of 11.25°, count fractions 0 to 0.95 in steps of 0.05, start phases 0.125 and 0.375 and seeds 1 to 4, at the trimmed count at -20, 27 and 125 °C, once with no jitter and once with the estimate. That is 1440 cases a tone and temperature, and six sweeps cost about 3 CPU-s a corner. The noise runs also check that an rppd segment makes its thermal noise (1.000 of 4kTR at every corner).
 
 ## Error budget
 
-The plan holds the error after trim at 125 °C to lines of a budget. The table puts the figure measured for each line beside the plan's, as reading error at 125 °C.
+The plan holds the error after trim at 125 °C to lines of a budget. The model bench reads each line as the reading error at -20 and 125 °C after the trim at 27 °C, from the block runs of its own corner, and prints the source of each. The offset line takes the specification's sigma of 0.35 mV as the worst of 20 samples at 2 sigma, and the mirror and ladder lines take the plan's allowances, since other benches measure them. The corner line is the model itself read through the fixed conversion, which holds the corner's delay, capacitor and resistor shape. The table gives the larger end of each line from the CI run of commit 6a1fba9.
 
-| line | plan | measured | run |
-|---|---|---|---|
-| op-amp offset, sigma over 20 samples | 0.25 mV (0.65 °C as the worst of 20) | 0.274, 0.272 and 0.279 mV at tt, slow and fast | core_offset_sigma in the CI run of commit 554b23e, extracted core |
-| comparator and latch delay, change between corners | 0.47 °C (0.15 ns) | +0.23 °C (+0.15 ns) at slow and -0.05 °C (-0.21 ns) at fast, against tt | `make comparator-mismatch`, 20 samples a corner, extracted core |
-| comparator and latch delay, mismatch | not budgeted | sigma 0.25, 0.26 and 0.28 °C at tt, slow and fast | the same run |
-| each supply end, against 1.2 V at 27 °C | 0.3 °C | low end +0.11, +0.41 and +0.02 °C, high end -0.01, -0.01 and +0.02 °C at tt, slow and fast | supply bench in the CI run of commit 554b23e, code 128, extracted core |
-| trim switches, drift of R between 27 °C and the corner | 0.05 % (0.2 °C) | 0.011 % at slow, 0.030 % at fast | `signoff sim signoff/thermo.toml ladder --corner CORNER`, extracted core |
-| rppd coefficient between corners | 0.1 °C | 3.4 ppm/K between slow and tt, about 0.13 °C | `python3 scripts/run_deck.py bench/resistors.sp --corner CORNER` |
-| fixed conversion against its own table | not budgeted | 0.117 K at 100 °C | `python3 scripts/fit_conversion.py` |
-| trim measurement against a run ten times longer | not budgeted | 0.0036 % (about 0.015 °C) | `make trim-measurement` |
-| leakage of the ramp's off switches at 125 °C | part of 0.2 °C | 0.05, 0.01 and 0.22 °C at tt, slow and fast | model bench in the CI run of commit 554b23e |
-| all lines, systematic added and random in root-sum-square | 2.0 °C | 1.93, 1.81 and 2.59 °C at tt, slow and fast | model bench in the CI run of commit 554b23e, with the plan's allowances for offset, mirror, delay and switches (datasheet, "Error budget") |
+| line | kind | plan | tt | slow | fast |
+|---|---|---|---|---|---|
+| op-amp offset, 2 × 0.35 mV | random | 0.65 °C | 0.84 °C | 0.88 °C | 0.85 °C |
+| mirror and unit mismatch, 0.05 % at 27 °C | random | 0.2 °C | 0.05 °C | 0.05 °C | 0.05 °C |
+| trim switches, 0.05 % of R at 125 °C | corner | 0.2 °C | 0.20 °C | 0.21 °C | 0.20 °C |
+| leakage of the ramp's off discharge switch | systematic | part of 0.2 °C | 0.01 °C | 0.00 °C | 0.06 °C |
+| mean dither leg | systematic | not budgeted | 0.06 °C | 0.06 °C | 0.07 °C |
+| corner shape through the fixed conversion | corner | 0.47 °C for the delay, 0.1 °C for rppd | 0.74 °C | 0.93 °C | 0.27 °C |
+| each supply end at 27 °C, from the block runs | corner | 0.3 °C | 0.15 °C | 0.62 °C | 0.61 °C |
+| total, systematic lines added and random lines in root-sum-square | | 2.0 °C | 2.00 °C | 2.70 °C | 2.06 °C |
+
+Other benches measure the lines that the model bench takes from the plan.
+
+| line | measured | run |
+|---|---|---|
+| op-amp offset sigma over 20 samples | 0.272 to 0.279 mV at the three corners | core_offset_sigma in the CI run of commit 6a1fba9, extracted core |
+| each supply end at 27 °C on transistors, code 128 | low end -0.04, -0.10 and -0.01 °C, high end -0.09, -0.04 and -0.09 °C at tt, slow and fast | supply bench in the same run |
+| trim switches, drift of R between 27 °C and the corner | 0.011 % at slow, 0.030 % at fast | `signoff sim signoff/thermo.toml ladder --corner CORNER` on the core of commit c00ceec, which is unchanged |
+| fixed conversion against its own table | 0.119 K at 100 °C | `make conversion` on the cells of this change |
+
+The model's supply line at slow and fast reads about -0.6 °C at 1.08 V, while the supply bench on transistors reads -0.10 and -0.01 °C. The ramp bench's C, which holds the share of the pair's switching charge that reaches the ramp, moves from sample to sample and carries that difference (`make model-mismatch`, design failures). The error after trim on transistors stays within 1.81 °C at every corner.
 
 ## Layout
 
