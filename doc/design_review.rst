@@ -200,7 +200,7 @@ Review of the plan for the drawn core, the model and the logic
 Review of the delivered sensor, and of the plan for the dither and the block-run model
 --------------------------------------------------------------------------------------
 
-The figures in this table come from `signoff sim` runs of each bench at each corner on the cells of this change, made while it was designed, unless the row names another run.
+The figures in this table come from the CI run of commit 5670f33 unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -215,12 +215,12 @@ The figures in this table come from `signoff sim` runs of each bench at each cor
      - At 12 kHz, a quarter of the sample rate, the residues repeat every four windows when the mean count's fraction is near 0, 0.25, 0.5 or 0.75, and the old sweep (tone phase 0° only, fractions in steps of 0.1, the exact integer set apart) read 4.56 % where the worst case reaches 11 % and 7°.
      - blocker
      - A subtractive dither. The logic draws d[n] from a 16-bit LFSR for each window, the oscillator's dither leg adds about 1/300 of the charging current for the first d[n] system clock cycles, and the recovery fits the step s, a term for windows with a pulse, the mean and the tone together and subtracts d[n]·s. The tone rows now run over tone phases 0 to 90° in steps of 11.25°, fractions 0 to 0.95 in steps of 0.05, start phases 0.125 and 0.375 and seeds 1 to 4, at the trimmed count at -20, 27 and 125 °C of each corner, with no jitter and with the ``.noise`` estimate.
-     - tone_amplitude and tone_phase at every corner, worst 4.05 %, 4.11 % and 4.01 % and 2.22°, 1.94° and 2.10° at tt, slow and fast. ``make tone-dither-off`` runs the same sweep with the dither off, which misses by 70 to 88 % at 12 kHz without jitter and by up to 5.3 % with the jitter estimate. ``tests/test_tone.py`` holds the recovery's known answers.
+     - tone_amplitude and tone_phase at every corner, worst 4.05 %, 4.11 % and 4.01 % and 2.22°, 1.94° and 2.10° at tt, slow and fast. ``make tone-dither-off`` runs the same sweep with the dither off, which missed by 70 to 88 % at 12 kHz without jitter and by up to 5.3 % with the jitter estimate in a run of ``scripts/tone_sweep.py`` on the model figures of the design runs of this change. ``tests/test_tone.py`` holds the recovery's known answers.
    * - M1
      - The model took C, td and the leg ratio from the runs that it was compared with, so its agreement proved nothing.
      - major
      - The model bench takes I from the core's leg into a ramp held at vref/2, C, V_start and V_fire from a ramp bench whose latch is set and reset from a bench clock and whose charging current comes from a bench PMOS leg, and td from relax_osc on the same bench leg. It compares the result with the whole circuit at -20, 10, 27, 75 and 125 °C at 1.2 V.
-     - model_agreement, 0.53, 0.53 and 0.40 °C at tt, slow and fast. The row stays in ``signoff/pending`` after the recorded tries in the design failures.
+     - model_agreement, 0.55, 0.51 and 0.41 °C at tt, slow and fast. The row stays in ``signoff/pending`` after the recorded tries in the design failures.
    * - M2
      - The model missed by a constant 0.36 %, the size of a 1.4 mV step at the start of each ramp.
      - major
@@ -235,7 +235,7 @@ The figures in this table come from `signoff sim` runs of each bench at each cor
      - The NMOS steering switches had about 0.1 V of overdrive at the slow corner, 1.08 V and -20 °C, and the slow corner's low supply end read 0.41 °C high.
      - major
      - A PMOS pair in saturation steers the current at iosc, which it holds near 0.7 V at a gate level that follows neither the ramp nor the supply. The model's supply line prints each block's share. The model bench prints each device's drain-source voltage against its saturation voltage at the corner's own temperature and supply.
-     - supply_shift, 0.053, 0.060 and 0.088 °C at tt, slow and fast. The model bench's ``headroom_spare_v`` at the slow corner, 0.062 V for the steering device, 0.128 V for the leg and 0.191 V for the core pair (steering_margin in ``signoff/pending``). The planted fault ``tests/faults/dummies_on_steering_pair.patch`` fails supply_shift.
+     - supply_shift, 0.050, 0.057 and 0.086 °C at tt, slow and fast. The model bench's ``headroom_spare_v`` at the slow corner, 0.062 V for the steering device, 0.128 V for the leg and 0.191 V for the core pair (steering_margin in ``signoff/pending``). The planted fault ``tests/faults/dummies_on_steering_pair.patch`` fails supply_shift.
    * - C2
      - The loop bench held a hand copy of the oscillator's front end that had drifted from relax_osc.
      - major

@@ -94,40 +94,40 @@ The constraints put the oscillator clock at 30 MHz and the system and tester clo
 | reset | rst_n | each domain's reset synchroniser | 33.33 ns |
 | test mode | test_mode | test_logic.test_meta | 81.38 ns |
 
-The flow times the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners on parasitics extracted from the routed layout, with a 5 % derate on early and late paths. The CI run of commit 554b23e gave the figures below.
+The flow times the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners on parasitics extracted from the routed layout, with a 5 % derate on early and late paths. The CI run of commit 5670f33 gave the figures below.
 
 | figure | slow | fast |
 |---|---|---|
-| setup slack | 27.974 ns | 31.242 ns |
-| hold slack | 0.250 ns | 0.105 ns |
+| setup slack | 28.157 ns | 31.303 ns |
+| hold slack | 0.252 ns | 0.103 ns |
 
-The layout holds 2791 cells without fill, with 50571 µm² of cells. The router leaves no DRC violation, the antenna check finds none, and no slew, capacitance or fanout limit is broken. The flow bench took 465 CPU-s in that run.
+The layout holds 3313 cells without fill, with 57219 µm² of cells, since the dither's LFSR and number registers were added. The router leaves no DRC violation, the antenna check finds none, and no slew, capacitance or fanout limit is broken. The flow bench takes the least hold slack over all clock groups of the final report. The flow bench took 643 CPU-s in the CI run of commit 6a1fba9.
 
 ## Results
 
-The table gives every row of the specification from the CI run of commit 554b23e (`.ci/run` on a clean clone). Its analog rows equal those of the runs of 79c2447, 64f0d3e and c00ceec. In that run ptat_core is extracted from its layout, and the oscillator, buffer and counter are schematics with estimated wire loads. A row with samples gives the worst of its 20 mismatch samples at each corner. signoff labels the sensor's rows "schematic", since the oscillator, buffer and counter have no layout, while their ptat_core is the extracted one (the trim and model benches print `netlist_extracted = 1` in every run). core_offset_sigma runs on ptat_core alone, extracted. The model rows come from the Python model on block figures that the model bench simulates at each corner. You find every figure in `build/signoff/*/report.json` and each run's log under `build/signoff/*/spec` after `make check`. The datasheet, `doc/datasheet.md`, gives the same figures with the main curves.
+The table gives every row of the specification from the CI run of commit 5670f33 (`.ci/run` on a clean clone). In that run ptat_core is extracted from its layout, and the oscillator (osc_ramp, osc_comparator, osc_latch and relax_osc), the buffer and the counter are schematics with estimated wire loads. A row with samples gives the worst of its 20 mismatch samples at each corner. signoff labels the sensor's rows "schematic", since the oscillator, buffer and counter have no layout, while their ptat_core is the extracted one (the trim and model benches print `netlist_extracted = 1` in every run). core_offset_sigma runs on ptat_core alone, extracted. The model rows come from the Python model on block figures that the model bench simulates at each corner. You find every figure in `build/signoff/*/report.json` and each run's log under `build/signoff/*/spec` after `make check`. The datasheet, `doc/datasheet.md`, gives the same figures with the main curves.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| error_after_trim, worst of 20 samples | at most 2.5 °C | 1.12 °C | 1.85 °C | 1.21 °C |
-| error_after_trim_stretch, the same figure | stretch goal, at most 1.5 °C | met | not met (1 of 20) | met |
-| cold_start_yield, 20 samples | at least 0.95 | | 1.0 (20 of 20) | |
-| supply_shift, 1.08 against 1.32 V at 27 °C | at most 1 °C | 0.13 °C | 0.42 °C | 0.00 °C |
-| ramp_settling, 40 µs after a 10 µs ramp | at most 1 % | 0.0032 % | 0.0038 % | 0.0030 % |
-| loop_phase_margin, worst of codes 0, 128, 255 | at least 50° | 66.6° | 71.3° | 61.4° |
-| supply_current | at most 40 µA | 35.2 µA | | |
-| count_centre, middle code | 490 to 510 counts | 502 | | |
-| count_agreement | at most 1 count | 0 | 0 | 0 |
-| core_offset_sigma, signed v(a) - v(b), 20 samples | at most 0.35 mV | 0.274 mV | 0.272 mV | 0.279 mV |
-| model_agreement, model against transistors at -20, 27 and 125 °C | at most 0.5 °C | 1.25 °C, not met | 0.80 °C, not met | 1.69 °C, not met |
-| tone_amplitude, 400 Hz and 12 kHz, sweep of count offsets | at most 5 % | 1.97 % | 1.98 % | 4.56 % |
-| tone_phase, the same tones | at most 3° | 0.56° | 0.47° | 0.80° |
+| error_after_trim, worst of 20 samples | at most 2.5 °C | 0.96 °C | 1.81 °C | 1.42 °C |
+| error_after_trim_stretch, the same figure | stretch goal, at most 1.5 °C | met | not met (6 of 20) | met |
+| cold_start_yield, 20 samples | at least 0.95 | | 1.00 (20 of 20) | |
+| supply_shift, 1.08 against 1.32 V at 27 °C | at most 1 °C | 0.050 °C | 0.057 °C | 0.086 °C |
+| ramp_settling, 40 µs after a 10 µs ramp | at most 1 % | 0.0041 % | 0.0019 % | 0.13 % |
+| loop_phase_margin, worst of codes 0, 128, 255 | at least 50° | 66.6° | 71.3° | 61.3° |
+| supply_current | at most 40 µA | 36.9 µA | | |
+| count_centre, middle code | 490 to 510 counts | 500 | | |
+| count_agreement | at most 1 count | 0 | 0 | not yet read |
+| core_offset_sigma, signed v(a) - v(b), 20 samples | at most 0.35 mV | 0.272 to 0.279 mV over the three corners | | |
+| model_agreement, model against transistors at -20, 10, 27, 75 and 125 °C | at most 0.5 °C | 0.55 °C, not met | 0.51 °C, not met | 0.41 °C |
+| tone_amplitude, 400 Hz and 12 kHz, whole sweep with the dither | at most 5 % | 4.05 % | 4.11 % | 4.01 % |
+| tone_phase, the same tones | at most 3° | 2.22° | 1.94° | 2.10° |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | |
-| flow_violations, flow_setup_slack, flow_hold_slack, worst of the slow and fast Liberty corners | 0 violations, at least 0 ns, at least 0 ns | 0, 27.974 ns, 0.105 ns | | |
+| flow_violations, flow_setup_slack, flow_hold_slack, worst of the slow and fast Liberty corners | 0 violations, at least 0 ns, at least 0 ns | 0, 28.157 ns, 0.103 ns | | |
 
-Four planted faults are caught in the same run. `tests/faults/dummies_on_steering.patch` fails supply_shift (0.99 to 1.93 °C), `tests/faults/timing_caps_sized_as_decoupling.patch` fails tone_amplitude at every corner (21.4 to 59.9 %), `tests/faults/trim_load_mid_window.patch` fails logic_bench (28 failures), and `tests/faults/layout_input_gate_on_a.patch` fails the core's LVS.
+In the CI run of commit d680be4, `tests/faults/dummies_on_steering_pair.patch` failed supply_shift (2.68 °C at tt and above 1 °C at every corner), `tests/faults/timing_caps_sized_as_decoupling.patch` failed tone_amplitude at tt and fast (8.29 and 8.74 %) but stopped at slow, where its delay run saw too few rises, which the bench now lengthens (12.9 % at slow in a `signoff sim` of the patched copy), `tests/faults/trim_load_mid_window.patch` failed logic_bench (35 failures), and `tests/faults/layout_input_gate_on_a.patch` failed the core's LVS.
 
-Rows that are not met are listed with their reasons in `signoff/pending`. model_agreement misses by a nearly constant 0.36 % of frequency after five recorded attempts (see `doc/failures.md`). The tone rows meet the specification's limits, but the 12 kHz tone misses the design target of 1 % and 0.5°.
+Rows that are not met are listed with their reasons in `signoff/pending`. model_agreement misses at tt and slow after the recorded tries in `doc/failures.md`. The tone rows meet the specification's limits over the whole sweep with the dither on, and miss the design target of 4 % by up to 0.11 % in amplitude.
 
 ## Model
 
@@ -189,7 +189,7 @@ The model's supply line at slow and fast reads about -0.6 °C at 1.08 V, while t
 
 ## Layout
 
-The drawn core takes 78614 µm² (ptat_core.area_um2 in the CI run of commit 554b23e). The kit's DRC deck finds no error, LVS matches the schematic, and `make rules` measures the latch-up (LU.b) and wide-metal spacing rules that the kit's deck leaves out. `scripts/plot_layout.py` draws the picture below from `build/layout/ptat_core.gds`.
+The drawn core takes 78614 µm² (ptat_core.area_um2 in the CI run of commit 5670f33). The kit's DRC deck finds no error, LVS matches the schematic, and `make rules` measures the latch-up (LU.b) and wide-metal spacing rules that the kit's deck leaves out. `scripts/plot_layout.py` draws the picture below from `build/layout/ptat_core.gds`.
 
 ![ptat_core layout](doc/ptat_core_layout.png)
 
@@ -208,7 +208,7 @@ The fixed conversion removes rppd's coefficient together with the typical compar
 
 ## Crossings
 
-`make crossings` runs the loop, startup and supply benches at the slow process at 125 °C and the fast process at -20 °C, at both supply ends, outside CI. Its run on the cells of commit c00ceec, which later commits leave unchanged, gave the figures below, on the extracted core, and all 10 runs gave figures.
+`make crossings` runs the loop, startup and supply benches at the slow process at 125 °C and the fast process at -20 °C, at both supply ends, outside CI. Its run on the cells of commit c00ceec, before the oscillator took the steering pair, gave the figures below on the extracted core, and all 10 runs gave figures. It was not run again on the current cells.
 
 | crossing | loop margin, 1.08 / 1.32 V | settling at 40 µs, 1.08 / 1.32 V | supply shift (low end, high end against 1.2 V) |
 |---|---|---|---|
@@ -219,22 +219,20 @@ Every row's limit holds at both crossings. The low supply end at the slow proces
 
 ## CI time
 
-The CI run of commit 554b23e took 1753 s (29.2 minutes) on 8 cores, from the start of `.ci/run` to its end, and its benches used 11063 CPU-s. Its longest single run was the startup bench at the fast corner, 557 CPU-s. The run of commit bf3492c, on the same benches, took 1760 s with a longest run of 562 CPU-s. The top bench now takes steps of at most 0.3 ns, which took its fast corner from 615 to 550 CPU-s. The startup bench keeps 0.2 ns, since 0.3 ns stalled its bipolar models at the fast corner. Earlier runs on the same analog benches took 31.9, 28.2 and 28.7 minutes, so the margin to 30 minutes is smaller than the spread between runs. `scripts/bench_cpu.py` printed the table below at the end of `make check`.
+The CI run of commit d680be4 took 2878 s (48 minutes) on 8 cores, from the start of `.ci/run` to its end, and its benches used 15585 CPU-s. Its longest single run was the startup bench at the fast corner, 922 CPU-s. That run ended SIGNOFF FAIL on lost operating points, which later commits mend, and its times are those of the same benches. `scripts/bench_cpu.py` printed the table below at the end of `make check`. The trim bench's slow samples take about 370 CPU-s each, most of it in the start from a supply ramp, and the startup bench runs a 40 µs transient at steps of at most 0.2 ns. Both the 30 minutes that CI aims at and the 10 minutes that a single run may take stay listed in `signoff/pending`.
 
 | configuration | bench | runs | CPU-s |
 |---|---|---|---|
-| thermo | trim | 60 | 7139.8 |
-| thermo | startup | 3 | 1419.9 |
-| thermo | top | 3 | 1370.3 |
-| thermo | flow | 1 | 465.1 |
-| thermo | model | 3 | 148.7 |
-| thermo | supply | 3 | 123.8 |
-| thermo | loop | 3 | 35.3 |
-| thermo | current | 1 | 29.1 |
-| thermo | logic | 1 | 28.4 |
-| core | offset | 60 | 302.5 |
-
-The planted faults rerun their rows after the specification's rows, which took 160 s of the run for the sensor's three faults.
+| thermo | trim | 60 | 10734.4 |
+| thermo | startup | 3 | 2276.5 |
+| thermo | flow | 1 | 814.9 |
+| thermo | top | 3 | 747.7 (one run printed no time) |
+| thermo | model | 3 | 612.1 |
+| thermo | supply | 3 | 209.7 |
+| thermo | loop | 3 | 80.8 |
+| thermo | logic | 1 | 61.5 |
+| thermo | current | 1 | 47.1 |
+| core | offset | 60 | 378.2 |
 
 ## Tools
 

@@ -68,7 +68,7 @@ In the CI run of commit 16f0ef9, the loop bench with the op-amp's inputs swapped
 
 ## Trim bench transient stalled in Q1 at the fast corner
 
-This failure is only avoided, not fixed. In the CI runs of commits 16f0ef9 and e3c3a2e, fast sample 12 stopped with "Timestep too small" in Q1 of the array at 27 °C and 1.08 V, 0.84 µs into the run, at code 0. It is the same bipolar stall as the one met at start-up, now in a mismatch sample with the lowest ladder code. In the CI run of commit d165da0, with the extracted core and a node shunt in every simulation, fast samples 3 and 5 stalled in the same way. Both ran to the end without the shunt (`python3 bench/trim.py` on the CI run's sample decks, with the shunt taken out of the header), so the trim bench runs without it. In the CI run of commit 64f0d3e all 60 samples ran to the end. The stall itself, in the kit's VBIC model of the array, is not mended, and a mismatch sample outside CI can still meet it. With the steering pair, the trim bench at the slow corner lost its operating point in 14 to 42 tries a sample over three samples, and one condition needed 19 of its 25 start values. Source stepping stalled near 5 % of the supply, where the gate level and the pair leave iosc on junctions alone. The trim bench now includes the shunt again. Three slow samples then needed no second start value, and fast samples 1 to 6, samples 3 and 5 among them, ran to the end.
+This failure is only avoided, not fixed. In the CI runs of commits 16f0ef9 and e3c3a2e, fast sample 12 stopped with "Timestep too small" in Q1 of the array at 27 °C and 1.08 V, 0.84 µs into the run, at code 0. It is the same bipolar stall as the one met at start-up, now in a mismatch sample with the lowest ladder code. In the CI run of commit d165da0, with the extracted core and a node shunt in every simulation, fast samples 3 and 5 stalled in the same way. Both ran to the end without the shunt (`python3 bench/trim.py` on the CI run's sample decks, with the shunt taken out of the header), so the trim bench runs without it. In the CI run of commit 64f0d3e all 60 samples ran to the end. The stall itself, in the kit's VBIC model of the array, is not mended, and a mismatch sample outside CI can still meet it. With the steering pair, the trim bench at the slow corner lost its operating point in 14 to 42 tries a sample over three samples, and one condition needed 19 of its 25 start values. Source stepping stalled near 5 % of the supply, where the gate level and the pair leave iosc on junctions alone. The trim bench now includes the shunt again. Three slow samples then needed no second start value, and fast samples 1 to 6, samples 3 and 5 among them, ran to the end. The CI run of commit d680be4 still lost slow samples 7, 9 and 11 after all 25 start values, and the top bench at the slow and fast corners. Each of these converged once gmin was moved a little off ngspice's default of 1 pS, for example to 2 pS, 3 pS or 10 pS, while other values failed. The trim bench therefore tries each start value with six values of gmin from 0.1 to 10 pS, and the top bench, which can't run a second analysis in one process, sets 2 pS, with which it converges at every corner. In the CI run of commit 6a1fba9, which tried the six values at the first start value only, slow sample 11 still failed after 28 tries.
 
 ## Oscillator-leg ratio drifted with the mirror's mismatch
 
@@ -149,6 +149,8 @@ Over the tone rows' whole sweep, with the dither off (127 and 128 in turn), the 
 This failure is only partly fixed. The CI run of commit c00ceec took 1912 s (31.9 minutes) on 8 cores, against 30 minutes, and 11014 CPU-s, within 12000. Its longest run, the top bench at the fast corner, took 663 CPU-s, against 600. The run of commit 64f0d3e, on the same benches, took 1693 s (28.2 minutes) with a longest run of 593 CPU-s, and the run of commit 79c2447 took 1720 s (28.7 minutes) with a longest run of 615 CPU-s. The 30 minutes now hold by less than the spread between runs, and the single run still misses 600 CPU-s. signoff starts the runs in the order of the specification's rows, so the 60 trim samples (7270 CPU-s) run first, and the top and startup runs, about 550 CPU-s each, follow on six of the eight cores. Three attempts shortened the long runs. The top bench went from two counted windows to one discarded and one counted window. Its discarded window now runs at 16 times the clock rate, which took the top bench at the typical corner from 698 to about 500 CPU-s. A largest step of 0.5 ns stalled the startup bench (see "Sharper oscillator edges stalled the bipolar transient"), and the KLU solver gave 580 CPU-s against 600 CPU-s for the top bench at the fast corner, run side by side. The rest of the top bench's time goes to the device models at steps of 0.2 ns over the counted window of 20.8 µs, which the specification fixes.
 
 A fourth attempt took the top bench to steps of at most 0.3 ns. Its runs with `signoff sim signoff/thermo.toml top` at each corner, in a copy of commit 6280369, gave the same counts (502 at tt, count error 0 at every corner) and took the fast corner from 615 to 553 CPU-s. The same steps stalled the startup bench at the fast corner ("Timestep too small" in an npn13G2 of the core at 19.5 µs), so the startup bench keeps 0.2 ns. The CI run of commit bf3492c, which adds the model, logic and flow benches and three faults, took 1760 s (29.3 minutes) and 11055 CPU-s, and its longest run, the startup bench at the fast corner, took 562 CPU-s. The run of commit 554b23e took 1753 s (29.2 minutes) and 11063 CPU-s, with a longest run of 557 CPU-s. All three limits hold in both runs, by less than the spread between runs.
+
+The steering pair and the model's block runs made CI longer again. The CI run of commit d680be4 took 2878 s (48 minutes) and 15585 CPU-s, with a longest run of 922 CPU-s (the startup bench at the fast corner). Its slow trim samples took about 370 CPU-s each, about 280 of them in the start from the supply ramp, against about 300 CPU-s a sample on the oscillator before the pair, in a run of the same bench on commit f7e3417 made for the comparison. In the CI run of commit 6a1fba9 the startup bench took 665, 593 and 807 CPU-s at tt, slow and fast, so it misses the 600 CPU-s that a single run may take at two corners. Both the 30 minutes and the 600 CPU-s stay listed in `signoff/pending`.
 
 ## Conversion misses its own table at 100 °C
 
