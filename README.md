@@ -117,7 +117,7 @@ The table gives every row of the specification from the CI run of commit 5670f33
 | loop_phase_margin, worst of codes 0, 128, 255 | at least 50° | 66.6° | 71.3° | 61.3° |
 | supply_current | at most 40 µA | 36.9 µA | | |
 | count_centre, middle code | 490 to 510 counts | 500 | | |
-| count_agreement | at most 1 count | 0 | 0 | not yet read |
+| count_agreement | at most 1 count | 0 | 0 | 0 |
 | core_offset_sigma, signed v(a) - v(b), 20 samples | at most 0.35 mV | 0.272 to 0.279 mV over the three corners | | |
 | model_agreement, model against transistors at -20, 10, 27, 75 and 125 °C | at most 0.5 °C | 0.55 °C, not met | 0.51 °C, not met | 0.41 °C |
 | tone_amplitude, 400 Hz and 12 kHz, whole sweep with the dither | at most 5 % | 4.05 % | 4.11 % | 4.01 % |

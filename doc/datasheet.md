@@ -92,7 +92,7 @@ The table gives every row of the specification from the CI run of commit 5670f33
 | PTAT loop phase margin, worst of codes 0, 128, 255 | at least 50° | 66.6° | 71.3° | 61.3° | transistors |
 | supply current at 1.2 V and 27 °C | at most 40 µA | 36.9 µA | | | transistors |
 | count at 27 °C and code 128 | 490 to 510 | 500 | | | transistors and counter |
-| counter count against half-periods in the same window | at most 1 | 0 | 0 | not yet read | transistors and counter |
+| counter count against half-periods in the same window | at most 1 | 0 | 0 | 0 | transistors and counter |
 | model against transistors, as temperature | at most 0.5 °C | 0.55 °C | 0.51 °C | 0.41 °C | model, not met at tt and slow |
 | 0.32 °C rms tone at 400 Hz and 12 kHz, amplitude error, whole sweep | at most 5 % | 4.05 % | 4.11 % | 4.01 % | model |
 | the same tones, phase error | at most 3° | 2.22° | 1.94° | 2.10° | model |
