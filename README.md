@@ -101,7 +101,7 @@ The flow times the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liber
 | setup slack | 28.157 ns | 31.303 ns |
 | hold slack | 0.252 ns | 0.103 ns |
 
-The layout holds 3313 cells without fill, with 57219 µm² of cells, since the dither's LFSR and number registers were added. The router leaves no DRC violation, the antenna check finds none, and no slew, capacitance or fanout limit is broken. The flow bench takes the least hold slack over all clock groups of the final report. The flow bench took 643 CPU-s in the CI run of commit 6a1fba9.
+The layout holds 3313 cells without fill, with 57219 µm² of cells, since the dither's LFSR and number registers were added. The router leaves no DRC violation, the antenna check finds none, and no slew, capacitance or fanout limit is broken. The flow bench takes the least hold slack over all clock groups of the final report. The flow bench took 595 CPU-s in that run.
 
 ## Results
 
@@ -125,7 +125,7 @@ The table gives every row of the specification from the CI run of commit 5670f33
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | |
 | flow_violations, flow_setup_slack, flow_hold_slack, worst of the slow and fast Liberty corners | 0 violations, at least 0 ns, at least 0 ns | 0, 28.157 ns, 0.103 ns | | |
 
-In the CI run of commit d680be4, `tests/faults/dummies_on_steering_pair.patch` failed supply_shift (2.68 °C at tt and above 1 °C at every corner), `tests/faults/timing_caps_sized_as_decoupling.patch` failed tone_amplitude at tt and fast (8.29 and 8.74 %) but stopped at slow, where its delay run saw too few rises, which the bench now lengthens (12.9 % at slow in a `signoff sim` of the patched copy), `tests/faults/trim_load_mid_window.patch` failed logic_bench (35 failures), and `tests/faults/layout_input_gate_on_a.patch` failed the core's LVS.
+The planted faults are caught in the same run: `tests/faults/dummies_on_steering_pair.patch` fails supply_shift (2.36 to 2.68 °C), `tests/faults/timing_caps_sized_as_decoupling.patch` fails tone_amplitude (8.29 % at tt and 12.9 % at slow), `tests/faults/trim_load_mid_window.patch` fails logic_bench (35 failures), and `tests/faults/layout_input_gate_on_a.patch` fails the core's LVS.
 
 Rows that are not met are listed with their reasons in `signoff/pending`. model_agreement misses at tt and slow after the recorded tries in `doc/failures.md`. The tone rows meet the specification's limits over the whole sweep with the dither on, and miss the design target of 4 % by up to 0.11 % in amplitude.
 
@@ -219,20 +219,20 @@ Every row's limit holds at both crossings. The low supply end at the slow proces
 
 ## CI time
 
-The CI run of commit d680be4 took 2878 s (48 minutes) on 8 cores, from the start of `.ci/run` to its end, and its benches used 15585 CPU-s. Its longest single run was the startup bench at the fast corner, 922 CPU-s. That run ended SIGNOFF FAIL on lost operating points, which later commits mend, and its times are those of the same benches. `scripts/bench_cpu.py` printed the table below at the end of `make check`. The trim bench's slow samples take about 370 CPU-s each, most of it in the start from a supply ramp, and the startup bench runs a 40 µs transient at steps of at most 0.2 ns. Both the 30 minutes that CI aims at and the 10 minutes that a single run may take stay listed in `signoff/pending`.
+The CI run of commit 5670f33 took 2753 s (45.9 minutes) on 8 cores, from the start of `.ci/run` to its end, and its benches used 15291 CPU-s. Its longest single run was the startup bench at the fast corner, 713 CPU-s. It ended with core SIGNOFF PASS and thermo SIGNOFF OPEN on the pending model_agreement row alone, and all three of the sensor's planted faults were caught. `scripts/bench_cpu.py` printed the table below at the end of `make check`. The trim bench's slow samples take about 350 CPU-s each, most of it in the start from a supply ramp, and the startup bench runs a 40 µs transient at steps of at most 0.2 ns. Both the 30 minutes that CI aims at and the 10 minutes that a single run may take stay listed in `signoff/pending`.
 
 | configuration | bench | runs | CPU-s |
 |---|---|---|---|
-| thermo | trim | 60 | 10734.4 |
-| thermo | startup | 3 | 2276.5 |
-| thermo | flow | 1 | 814.9 |
-| thermo | top | 3 | 747.7 (one run printed no time) |
-| thermo | model | 3 | 612.1 |
-| thermo | supply | 3 | 209.7 |
-| thermo | loop | 3 | 80.8 |
-| thermo | logic | 1 | 61.5 |
-| thermo | current | 1 | 47.1 |
-| core | offset | 60 | 378.2 |
+| thermo | trim | 60 | 9967.3 |
+| thermo | startup | 3 | 1799.9 |
+| thermo | top | 3 | 1749.6 |
+| thermo | flow | 1 | 594.5 |
+| thermo | model | 3 | 500.2 |
+| thermo | supply | 3 | 171.5 |
+| thermo | loop | 3 | 60.4 |
+| thermo | logic | 1 | 43.4 |
+| thermo | current | 1 | 40.1 |
+| core | offset | 60 | 363.8 |
 
 ## Tools
 

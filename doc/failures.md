@@ -150,7 +150,7 @@ This failure is only partly fixed. The CI run of commit c00ceec took 1912 s (31.
 
 A fourth attempt took the top bench to steps of at most 0.3 ns. Its runs with `signoff sim signoff/thermo.toml top` at each corner, in a copy of commit 6280369, gave the same counts (502 at tt, count error 0 at every corner) and took the fast corner from 615 to 553 CPU-s. The same steps stalled the startup bench at the fast corner ("Timestep too small" in an npn13G2 of the core at 19.5 µs), so the startup bench keeps 0.2 ns. The CI run of commit bf3492c, which adds the model, logic and flow benches and three faults, took 1760 s (29.3 minutes) and 11055 CPU-s, and its longest run, the startup bench at the fast corner, took 562 CPU-s. The run of commit 554b23e took 1753 s (29.2 minutes) and 11063 CPU-s, with a longest run of 557 CPU-s. All three limits hold in both runs, by less than the spread between runs.
 
-The steering pair and the model's block runs made CI longer again. The CI run of commit d680be4 took 2878 s (48 minutes) and 15585 CPU-s, with a longest run of 922 CPU-s (the startup bench at the fast corner). Its slow trim samples took about 370 CPU-s each, about 280 of them in the start from the supply ramp, against about 300 CPU-s a sample on the oscillator before the pair, in a run of the same bench on commit f7e3417 made for the comparison. In the CI run of commit 6a1fba9 the startup bench took 665, 593 and 807 CPU-s at tt, slow and fast, so it misses the 600 CPU-s that a single run may take at two corners. Both the 30 minutes and the 600 CPU-s stay listed in `signoff/pending`.
+The steering pair and the model's block runs made CI longer again. The CI run of commit d680be4 took 2878 s (48 minutes) and 15585 CPU-s, with a longest run of 922 CPU-s (the startup bench at the fast corner). Its slow trim samples took about 370 CPU-s each, about 280 of them in the start from the supply ramp, against about 300 CPU-s a sample on the oscillator before the pair, in a run of the same bench on commit f7e3417 made for the comparison. In the CI run of commit 6a1fba9 the startup bench took 665, 593 and 807 CPU-s at tt, slow and fast, so it misses the 600 CPU-s that a single run may take at two corners. The CI run of commit 5670f33 took 2753 s (45.9 minutes) and 15291 CPU-s, with a longest run of 713 CPU-s in the startup bench at the fast corner. Both the 30 minutes and the 600 CPU-s stay listed in `signoff/pending`.
 
 ## Conversion misses its own table at 100 °C
 
