@@ -18,6 +18,6 @@ XAMP b a amp_out nbias vdd vss ptat_opamp
 
 * mirror and start-up on the gate line
 XMIRROR pgate a b iosc ibias nbias vdd vss ptat_mirror
-XSTART pgate nbias vdd vss rdy ptat_startup
+XSTART pgate vdd vss rdy ptat_startup
 
 .ends ptat_core

@@ -47,6 +47,12 @@ XNCP vnc pbias vdd vdd sg13_lv_pmos w=5u l=16u ng=1 as=1.1p ad=1.1p ps=8.6u pd=8
 * second stage, 2 uA at twice the load density, so x sits above the load cascodes at the fast corner
 XM5 out x vss vss sg13_lv_nmos w=8u l=40u ng=2 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 
+* second-stage floor, 0.3 to 0.95 uA whatever x does, a fifth to a half of the running current
+* It keeps the core and the op-amp's own bias from collapsing when x is driven to ground,
+* so the first stage never has to recover at a starved bias. It tracks the start-up's weak
+* sink and stays 3.5 times or more above the start-up's trip.
+XM7 out vdd vss vss sg13_lv_nmos w=0.15u l=40u ng=1 as=0.1p ad=0.1p ps=0.9u pd=0.9u
+
 * output diode, four 4/8 um bias units of the mirror, so the output is the mirror master
 * and can't latch low
 XM6 out out vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u
@@ -55,9 +61,12 @@ XM6 out out vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=5.44p ad=5.44p ps=34.7u pd=3
 * The large mirror puts about 20 pF on the gate line, whose pole then sits near 250 kHz.
 * The capacitor holds the crossover near 110 kHz, and 750 um of rppd (about 195 k) puts
 * the zero onto the gate line's pole.
-XRZ x xz vss rppd w=1e-6 l=750e-6
-* 78 x 78 um, about 9 pF
+* 78 x 78 um, about 9 pF, top plate on x
 * The layout draws it as two 39 x 78 um plates, since one MIM may hold at most 5625 um2.
-XCC xz out cap_cmim w=78e-6 l=78e-6
+XCC x xz cap_cmim w=78e-6 l=78e-6
+* The resistor sits on the output side, so that its drawn units hang from the stiff output
+* node. Between the capacitor and x, where no DC current flows, their inner nodes lost the
+* extracted core's operating point.
+XRZ xz out vss rppd w=1e-6 l=750e-6
 
 .ends ptat_opamp

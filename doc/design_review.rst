@@ -257,3 +257,20 @@ The figures in this table come from the CI run of commit 5670f33 unless the row 
      - With dither_en low or in test mode the logic alternates 127 and 128, so every mode has the mean 127.5. The dither leg's devices have equal fingers, so its share of the charging current stays within a few percent over temperature, and the mean dither is a gain that the trim removes.
      - The logic bench's alternation cases. The model bench runs relax_osc with the dither line low, high and toggled at 27 °C at every corner and prints the mean frequency of the random sequence against the alternating mean (``dither_mode_difference_pct``, under 0.00001 % at tt), and the budget's dither line.
 
+Cases after delivery
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - U1
+     - At -20 °C a core that lost its current with the supply up fell into a start-up limit cycle.
+     - major
+     - Trip near a tenth of the running current, a limited kick and a second-stage floor.
+     - The restart and fall rows at every corner.

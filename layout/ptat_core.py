@@ -263,6 +263,7 @@ DEVICES = {
     "NCP": ("p", 5, 16, 1, "vnc", "pbias", "vdd"),
     "M5": ("n", 8, 40, 2, "amp_out", "x", "vss"),
     "M6": ("p", 16, 8, 4, "amp_out", "amp_out", "vdd"),
+    "M7": ("n", 0.15, 40, 1, "amp_out", "vdd", "vss"),
     # mirror
     "MA": ("p", 32, 16, 4, "a", "pgate", "vdd"),
     "MBM": ("p", 32, 16, 4, "b", "pgate", "vdd"),
@@ -273,14 +274,13 @@ DEVICES = {
     "MI": ("p", 16, 8, 4, "ibias", "pgate", "vdd"),
     "MN": ("p", 4, 8, 1, "nbias", "pgate", "vdd"),
     # start-up
-    "SC": ("p", 4, 8, 1, "sense", "pgate", "vdd"),
-    "SS": ("n", 0.5, 4, 1, "sense", "nbias", "vss"),
+    "SC": ("p", 16, 8, 4, "sense", "pgate", "vdd"),
     "W1": ("n", 0.15, 40, 1, "sense", "vdd", "mw1"),
     "W2": ("n", 0.15, 40, 1, "mw1", "vdd", "mw2"),
     "W3": ("n", 0.15, 40, 1, "mw2", "vdd", "vss"),
     "IP": ("p", 0.3, 4, 1, "kick", "sense", "vdd"),
     "IN": ("n", 0.3, 4, 1, "kick", "sense", "vss"),
-    "K": ("n", 1, 1, 1, "pgate", "kick", "vss"),
+    "K": ("n", 0.3, 10, 1, "pgate", "kick", "vss"),
     "RP": ("p", 1, 0.13, 1, "rdy", "kick", "vdd"),
     "RN": ("n", 0.5, 0.13, 1, "rdy", "kick", "vss"),
     # shorted dummies
@@ -294,12 +294,12 @@ DEVICES = {
 # PMOS rows, mirrored about the middle row, with its 4/8 um units, and dummies end every row.
 ROWS = [
     "N DN M1 M2 M2 M1 DN MB MBN NCB MT MBF N1C N2C",
-    "N DN M2 M1 M1 M2 DN SS IN K RN MF MS",
+    "N DN M2 M1 M1 M2 DN IN K RN MF MS",
     "N N1 N2 M5",
-    "N W1 W2 W3",
+    "N W1 W2 W3 M7",
     "P P1 PB P2",
     "P DP MO MA MBM MO MI M6 MO MBM MA MO DP",
-    "P DQ MI M6 MN SC M6 MI DQ MBP NCP C1 C2 MC IP RP",
+    "P DQ MI M6 SC MN SC M6 MI DQ MBP NCP C1 C2 MC IP RP",
     "P DP MO MBM MA MO MI M6 MO MA MBM MO DP",
 ]
 
@@ -416,13 +416,13 @@ def draw_ladder(block, x, y):
     return rows
 
 
-# Miller compensation: the zero resistor in series units, the capacitor, its plates' taps
+# Miller compensation: the capacitor, then the zero resistor in series units to amp_out
 # The capacitor is two plates in parallel, since one MIM may hold at most 5625 um2 (MIM.g).
 COMPENSATION = {"units": 10, "unit_l": 75, "unit_w": 1, "pitch": 2.0, "cap_w": 39, "cap_l": 78, "plates": 2}
 
 
 def draw_compensation(block, x, y):
-    """Returns where the x end of the resistor and the capacitor's out plate are met on Metal4."""
+    """Returns where the x plates and the amp_out end of the resistor are met on Metal4."""
     units, length, width, pitch = (COMPENSATION[key] for key in ("units", "unit_l", "unit_w", "pitch"))
     for i in range(units):
         block.pcell("rppd", x + i * pitch, y, w=f"{width}u", l=f"{length}u")
@@ -430,9 +430,9 @@ def draw_compensation(block, x, y):
     for i in range(units - 1):
         head = y + length + 0.13 if i % 2 == 0 else y - 0.43
         block.rect("metal1", x + i * pitch + 0.02, head, x + (i + 1) * pitch + width - 0.02, head + 0.3)
-    x_end = (x + 0.5 * width, y - 0.28)
+    out_end = (x + 0.5 * width, y - 0.28)
     xz_end = (x + (units - 1) * pitch + 0.5 * width, y - 0.28)
-    # Capacitor right of the resistor, top plates xz on TopMetal1, bottom plates on Metal5
+    # Capacitor right of the resistor, top plates x on TopMetal1, bottom plates xz on Metal5
     cap_w, cap_l, plates = (COMPENSATION[key] for key in ("cap_w", "cap_l", "plates"))
     cap_x = x + units * pitch + 8.0
     tops = [block.pcell("cmim", cap_x + plate * (cap_w + 1.2), y, w=f"{cap_w}u", l=f"{cap_l}u")["topmetal1"][0]
@@ -443,15 +443,14 @@ def draw_compensation(block, x, y):
     block.rect("metal5", cap_x - 5.6, y + 0.81, cap_x - 3.6, y + 2.01)
     block.rect("topvia1", cap_x - 4.81, y + 1.2, cap_x - 4.39, y + 1.62)
     block.via(cap_x - 4.6, y + 1.41, "metal4", "metal5")
-    block.wire("metal4", xz_end[0], xz_end[1], xz_end[0], y - 2.0)
-    block.wire("metal4", xz_end[0], y - 2.0, cap_x - 4.6, y - 2.0)
-    block.wire("metal4", cap_x - 4.6, y - 2.0, cap_x - 4.6, y + 1.41)
-    block.via(xz_end[0], xz_end[1], "metal1", "metal4")
-    # Tap the bottom plate below the capacitor
+    # Tap the bottom plate below the capacitor and join it to the resistor's xz end
     block.rect("metal5", cap_x + 20.0, y - 3.0, cap_x + 22.0, y - 0.6)
     block.via(cap_x + 21.0, y - 2.0, "metal4", "metal5")
-    block.via(x_end[0], x_end[1], "metal1", "metal4")
-    return x_end, (cap_x + 21.0, y - 2.0)
+    block.wire("metal4", xz_end[0], xz_end[1], xz_end[0], y - 2.0)
+    block.wire("metal4", xz_end[0], y - 2.0, cap_x + 21.0, y - 2.0)
+    block.via(xz_end[0], xz_end[1], "metal1", "metal4")
+    block.via(out_end[0], out_end[1], "metal1", "metal4")
+    return (cap_x - 4.6, y + 1.41), out_end
 
 
 def draw_core():
@@ -489,8 +488,8 @@ def draw_core():
                 core.label("metal3", net, min(row.spans[net]), row.tracks[net])
     # Reach the compensation from the x and amp_out tracks of the output row
     output_row = next(row for row in rows if "x" in row.tracks and "amp_out" in row.tracks)
-    x_end, out_end = draw_compensation(core, max(row.end for row in rows) + 4.0, output_row.y)
-    for net, (x, y) in (("x", x_end), ("amp_out", out_end)):
+    x_plates, out_end = draw_compensation(core, max(row.end for row in rows) + 4.0, output_row.y)
+    for net, (x, y) in (("x", x_plates), ("amp_out", out_end)):
         track = output_row.tracks[net]
         output_row.reach(net, x)
         core.via(x, track, "metal3", "metal4")

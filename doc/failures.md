@@ -18,6 +18,20 @@ The start-up compares a copy of the core current with a ratioed sink. Its weak a
 
 A sink that was gated by the kick itself let the operating point solve to a state with no current anywhere and the kick off. The weak sink is now always on, so the zero state is not a solution.
 
+## Start-up limit cycle at -20 °C
+
+A core that lost its current with the supply up, at -20 °C, never returned to its operating point. The restart bench (`bench/restart.sp`) on the earlier cells, with the schematic core, read the supply current over its last fifth up to 483.7 % (1.08 V) and 762.5 % (1.32 V) from its running value at tt, 444.1 and 674.2 % with ff transistors and 792.6 % with ss transistors at 1.32 V, with rdy low. The slow corner's running point at 1.08 V could not be solved. At the corners' own temperatures every start settled.
+
+The start-up tripped at about 60 % of the running current at tt, -20 °C and 1.32 V, because its weak sink carries 0.2 to 0.3 µA in the cold at a high supply against a copy of a quarter of the core current less a sixteenth. Its kick, 1/1 µm at full gate drive, drove the supply current to 138 µA before the sense inverter turned it off. The op-amp then drove x to ground and the second stage turned off, so the core current decayed with the gate line. The op-amp is biased from the core, so x climbed at about 15 mV/µs and reached only 0.1 V of the 0.39 V it needs before the current fell through the trip again, and the kick fired every 8 µs.
+
+The sense copy is now four bias units with no ratio sink, which puts the trip at 0.07 to 0.22 µA of core current. The op-amp's second stage has a floor of 0.29 to 0.95 µA (XM7, 0.15/40 µm with its gate on vdd), at least 3.5 times the trip at each of 18 points (tt, ss and ff at -20, 27 and 125 °C and both supply ends, DC sweeps of the gate line). The kick is 0.3/10 µm, 2.3 to 7.7 µA. A core that loses its current now falls to the floor, where the kick stays off and the first stage keeps its bias, and climbs back.
+
+## Zero resistor's inner nodes lost the extracted core's operating point
+
+With the start-up above, the restart bench's running point could not be solved on the extracted core in 8 of its 15 conditions, while the schematic core converged in all. Newton's iteration met a NaN. The ten drawn units of the Miller zero resistor hung from x, the first stage's high-impedance output, and carry no DC current. Merged into one resistor in the extracted netlist, they let all 8 converge, while two units of half the length still lost one of them. The resistor now sits on the output side of the capacitor, between the capacitor and amp_out, which leaves the loop's small-signal path unchanged and ties the units' inner nodes to the stiff output. All 15 running points then converged.
+
+The core's zero-current state, with the gate line held at vdd, still could not be solved as an operating point at the slow corner, from any start values or gmin that were tried, nor by ngspice's transient operating point. The restart bench therefore reaches it by lifting the gate line to vdd through 1 Ω for 200 µs from the running point.
+
 ## First-stage gain too low
 
 The kit's NMOS reaches a gm/gds of only about 65 even at L = 40 µm, which left the loop gain near 35 dB and the systematic offset near 1 mV at the fast corner. Cascodes were added over the NMOS loads of the folded stage, which raised the DC loop gain to 45 to 61 dB across the corners.
