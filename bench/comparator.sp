@@ -83,7 +83,7 @@ foreach celsius -20 27 125
     let loop_offset_mv = 1000*(v(xtop.xcore.a)[0]-v(xtop.xcore.b)[0])
     let gate_headroom = min(v(xtop.pgate)[0], v(vdd)[0]-v(xtop.pgate)[0])
     print core_ratio loop_offset_mv gate_headroom
-    if core_ratio < 0.7 or core_ratio > 1.3 or abs(loop_offset_mv) > 1 or gate_headroom < 0.15
+    if core_ratio < 0.7 or core_ratio > 1.3 or abs(loop_offset_mv) > 2 or gate_headroom < 0.15
       echo Error: the core operating point is outside its check at $celsius C and $supply V
       set failed = 1
     end

@@ -157,6 +157,14 @@ def measure_charge(time, ramp, steer, other, vref, current, supply_v, start):
     charges = [(on, off) for on in ons for off in offs[offs > on][:1]]
     if not charges:
         raise FrequencyError("no complete ramp charge after the start")
+
+    # Keep the charges after which the other ramp starts within the record
+    # A record can end between one steering line's fall and the other's rise.
+    if other is not None:
+        charges = [(on, off) for on, off in charges
+                   if crossings_after(time, other, half, "rising", on).size]
+        if not charges:
+            raise FrequencyError("the other ramp does not start after any complete charge")
     on, off = charges[-1]
     inside = (time > on) & (time < off)
 

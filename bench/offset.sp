@@ -49,7 +49,9 @@ let core_ratio = v(xcore.e24)/delta_vbe
 let gate_headroom = min(v(pgate), v(vdd)-v(pgate))
 let offset_mv = 1000*(v(xcore.a)-v(xcore.b))
 print core_ratio gate_headroom
-if core_ratio < 0.7 or core_ratio > 1.3 or gate_headroom < 0.15 or abs(offset_mv) > 1
+* A loop that does not regulate reads tens of mV, while a sample at three times the
+* specification's sigma reads over 1 mV at 125 C, so the offset's bound is 2 mV.
+if core_ratio < 0.7 or core_ratio > 1.3 or gate_headroom < 0.15 or abs(offset_mv) > 2
   echo Error: the core operating point is outside its check
   quit 1
 end
@@ -82,7 +84,7 @@ foreach supply 1.08 1.32
         echo Error: the sweep is not at $supply V
         quit 1
       end
-      if abs(v(xcore.a)[index] - v(xcore.b)[index]) > 1m
+      if abs(v(xcore.a)[index] - v(xcore.b)[index]) > 2m
         echo Error: the loop is open at $&celsius_now C and $supply V
         quit 1
       end

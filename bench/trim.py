@@ -92,7 +92,9 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 AREA_RATIO = 24
 CORE_RATIO_RANGE = (0.7, 1.3)
-LOOP_OFFSET_LIMIT_MV = 1.0
+# A loop that does not regulate reads tens of mV. A mismatch sample at three times the
+# specification's offset sigma of 0.35 mV reads over 1 mV at 125 C, so the bound is 2 mV.
+LOOP_OFFSET_LIMIT_MV = 2.0
 GATE_HEADROOM_V = 0.15
 TEMPERATURE_TOLERANCE_K = 0.01
 SUPPLY_TOLERANCE_V = 0.01

@@ -138,8 +138,8 @@ def test_core_check_passes_the_design_point():
     ({"vdd": 1.08}, "vdd is 1.0800"),
     ({"e24": 0.04}, "core_ratio 0.47"),
     ({"e24": 0.12}, "core_ratio 1.43"),
-    ({"a": 0.6815}, "loop_offset_mv 1.3"),
-    ({"b": 0.6815}, "loop_offset_mv -1.5"),
+    ({"a": 0.6825}, "loop_offset_mv 2.3"),
+    ({"b": 0.6825}, "loop_offset_mv -2.5"),
     ({"pgate": 0.1}, "gate_headroom 0.1000"),
     ({"pgate": 1.1}, "gate_headroom 0.1000"),
 ])

@@ -32,6 +32,16 @@ With the start-up above, the restart bench's running point could not be solved o
 
 The core's zero-current state, with the gate line held at vdd, still could not be solved as an operating point at the slow corner, from any start values or gmin that were tried, nor by ngspice's transient operating point. The restart bench therefore reaches it by lifting the gate line to vdd through 1 Ω for 200 µs from the running point.
 
+## Operating-point check voided a valid mismatch sample
+
+The changed cells gave every device of the extracted core other mismatch draws. In the first CI run of the mended start-up, sample 19 read a loop offset of 0.81 mV at tt and 27 °C and 0.96 mV at fast, and more than 1 mV at 125 °C and 1.08 V. The offset bench and the trim bench then stopped that sample with "the loop is open" and "loop_offset_mv 1.0152 exceeds 1.0 mV", so core_offset_sigma and error_after_trim gave no value. The offset sigma of that run was 0.331, 0.328 and 0.342 mV at tt, slow and fast. Two further draws at tt (`signoff sim signoff/core.toml offset --corner tt --seed 2`, and seed 3) gave 0.284 and 0.293 mV, so the sample is an ordinary draw and not a change of the op-amp.
+
+A sample at three times the specification's sigma of 0.35 mV reads over 1 mV at 125 °C, while a loop that does not regulate reads tens of mV. The loop-offset check of the benches that run mismatch samples (trim, model, offset and comparator) is now 2 mV. The benches without mismatch keep 1 mV.
+
+## Model bench's record ended between two steering edges
+
+In the same CI run the model bench stopped at tt with "the other ramp does not start after the crossing". Its whole-circuit run at 27 °C ended 27 ps after steer1 fell and before steer2 rose, and the delay was taken from the last complete charge of each ramp, whose successor lay past the record. The small change of frequency from the mended core moved the record's end into that gap. `measure_charge` now takes the last complete charge that the other ramp's start follows within the record, and a case in `tests/test_model_blocks.py` ends a record inside the gap.
+
 ## First-stage gain too low
 
 The kit's NMOS reaches a gm/gds of only about 65 even at L = 40 µm, which left the loop gain near 35 dB and the systematic offset near 1 mV at the fast corner. Cascodes were added over the NMOS loads of the folded stage, which raised the DC loop gain to 45 to 61 dB across the corners.
