@@ -185,7 +185,7 @@ Review of the plan for the drawn core, the model and the logic
      - A model that takes C from the drawn sizes misses the corners by about 10 %, since cap_cmim moves ±10 % and the ramp node carries device capacitance.
      - major
      - The model bench measures C at each corner as the probed charging current over the ramp's slope on the real ramp, takes I at the ramp's mean voltage from the extracted core at seven temperatures, and times td on the real ramp.
-     - model_agreement at every corner. The CI run of commit 554b23e gives 1.25, 0.80 and 1.69 °C against 0.5 °C, a constant 0.36 % that the block figures leave out, after five recorded attempts (design failures). The row stands in ``signoff/pending``. The planted fault ``tests/faults/timing_caps_sized_as_decoupling.patch`` moves C and fails tone_amplitude.
+     - model_agreement at every corner. The CI run of commit 554b23e gives 1.25, 0.80 and 1.69 °C against 0.5 °C, a constant 0.36 % that the block figures leave out, after five recorded attempts (design failures). The CI run of commit 5c3ee83 meets it with 0.27, 0.22 and 0.45 °C. The planted fault ``tests/faults/timing_caps_sized_as_decoupling.patch`` moves C and fails tone_amplitude.
    * - W4
      - A trim register loaded from two clock domains loses the reload or corrupts a window.
      - major
@@ -220,7 +220,7 @@ The figures in this table come from the CI run of commit 5670f33 unless the row 
      - The model took C, td and the leg ratio from the runs that it was compared with, so its agreement proved nothing.
      - major
      - The model bench takes I from the core's leg into a ramp held at vref/2, C, V_start and V_fire from a ramp bench whose latch is set and reset from a bench clock and whose charging current comes from a bench PMOS leg, and td from relax_osc on the same bench leg. It compares the result with the whole circuit at -20, 10, 27, 75 and 125 °C at 1.2 V.
-     - model_agreement, 0.55, 0.51 and 0.41 °C at tt, slow and fast. The row stays in ``signoff/pending`` after the recorded tries in the design failures.
+     - model_agreement, 0.27, 0.22 and 0.45 °C at tt, slow and fast in the CI run of commit 5c3ee83, met. It stood in ``signoff/pending`` with 0.55, 0.51 and 0.41 °C until the start-up was mended (design failures).
    * - M2
      - The model missed by a constant 0.36 %, the size of a 1.4 mV step at the start of each ramp.
      - major
@@ -272,5 +272,5 @@ Cases after delivery
    * - U1
      - At -20 °C a core that lost its current with the supply up fell into a start-up limit cycle.
      - major
-     - Trip near a tenth of the running current, a limited kick and a second-stage floor.
+     - Trip at a tenth of the running current or less, a limited kick and a second-stage floor.
      - The restart and fall rows at every corner.

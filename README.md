@@ -22,7 +22,7 @@ The PTAT core (array, trimmed resistor with its switches, op-amp with its Miller
 
 relax_osc holds its ramps, steering and dither leg in osc_ramp, and its comparators and latch in osc_comparator and osc_latch. A PMOS pair in saturation steers the charging current onto the ramp that charges. The conducting device holds iosc, the core leg's drain, near 0.7 V at a gate level that an NMOS follower sets below vref, so iosc follows neither the ramp nor the supply. The dither leg adds about 1/300 of the charging current while dith is high.
 
-The start-up copies the core current with a device the size of a core branch and compares the copy with a weak sink, so it trips near a tenth of the running current. Below the trip it holds rdy low, which presets the oscillator, and pulls the gate line with a kick of 2 to 8 µA. The op-amp's second stage keeps a floor of 0.3 to 0.95 µA on the gate line whatever its input does, at least 3.5 times the trip. A core that loses its current with the supply up therefore falls only to the floor, where the op-amp keeps its bias, and climbs back without a kick. The restart rows of `signoff/restart.limits.toml` hold this at -20 °C at both supply ends and at every corner. From the zero-current state, from every node at 0 V and after the supply falls from 1.32 to 1.08 V in 100 ns, the supply current must lie within 0.5 % of its running value over the last fifth of the run, with rdy high.
+The start-up copies the core current with a device the size of a core branch and compares the copy with a weak sink, so it trips at a tenth of the running current or less. Below the trip it holds rdy low, which presets the oscillator, and pulls the gate line with a kick of 2 to 8 µA. The op-amp's second stage keeps a floor of 0.3 to 0.95 µA on the gate line whatever its input does, at least 3.5 times the trip. A core that loses its current with the supply up therefore falls only to the floor, where the op-amp keeps its bias, and climbs back without a kick. The restart rows of `signoff/restart.limits.toml` hold this at -20 °C at both supply ends and at every corner. From the zero-current state, from every node at 0 V and after the supply falls from 1.32 to 1.08 V in 100 ns, the supply current must lie within 0.5 % of its running value over the last fifth of the run, with rdy high.
 
 ## Logic
 
@@ -96,40 +96,45 @@ The constraints put the oscillator clock at 30 MHz and the system and tester clo
 | reset | rst_n | each domain's reset synchroniser | 33.33 ns |
 | test mode | test_mode | test_logic.test_meta | 81.38 ns |
 
-The flow times the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners on parasitics extracted from the routed layout, with a 5 % derate on early and late paths. The CI run of commit 5670f33 gave the figures below.
+The flow times the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners on parasitics extracted from the routed layout, with a 5 % derate on early and late paths. The CI run of commit 5c3ee83 gave the figures below.
 
 | figure | slow | fast |
 |---|---|---|
 | setup slack | 28.157 ns | 31.303 ns |
 | hold slack | 0.252 ns | 0.103 ns |
 
-The layout holds 3313 cells without fill, with 57219 µm² of cells, since the dither's LFSR and number registers were added. The router leaves no DRC violation, the antenna check finds none, and no slew, capacitance or fanout limit is broken. The flow bench takes the least hold slack over all clock groups of the final report. The flow bench took 595 CPU-s in that run.
+The layout holds 3313 cells without fill, with 57219 µm² of cells, since the dither's LFSR and number registers were added. The router leaves no DRC violation, the antenna check finds none, and no slew, capacitance or fanout limit is broken. The flow bench takes the least hold slack over all clock groups of the final report. The flow bench took 657 CPU-s in that run.
 
 ## Results
 
-The table gives every row of the specification from the CI run of commit 5670f33 (`.ci/run` on a clean clone). In that run ptat_core is extracted from its layout, and the oscillator (osc_ramp, osc_comparator, osc_latch and relax_osc), the buffer and the counter are schematics with estimated wire loads. A row with samples gives the worst of its 20 mismatch samples at each corner. signoff labels the sensor's rows "schematic", since the oscillator, buffer and counter have no layout, while their ptat_core is the extracted one (the trim and model benches print `netlist_extracted = 1` in every run). core_offset_sigma runs on ptat_core alone, extracted. The model rows come from the Python model on block figures that the model bench simulates at each corner. You find every figure in `build/signoff/*/report.json` and each run's log under `build/signoff/*/spec` after `make check`. The datasheet, `doc/datasheet.md`, gives the same figures with the main curves.
+The table gives every row of the specification, and the project's own restart rows, from the CI run of commit 5c3ee83 (`.ci/run` on a clean clone). In that run ptat_core is extracted from its layout, and the oscillator (osc_ramp, osc_comparator, osc_latch and relax_osc), the buffer and the counter are schematics with estimated wire loads. A row with samples gives the worst of its 20 mismatch samples at each corner. signoff labels the sensor's rows "schematic", since the oscillator, buffer and counter have no layout, while their ptat_core is the extracted one (the trim and model benches print `netlist_extracted = 1` in every run). core_offset_sigma runs on ptat_core alone, extracted. The model rows come from the Python model on block figures that the model bench simulates at each corner. You find every figure in `build/signoff/*/report.json` and each run's log under `build/signoff/*/spec` after `make check`. The datasheet, `doc/datasheet.md`, gives the same figures with the main curves.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| error_after_trim, worst of 20 samples | at most 2.5 °C | 0.96 °C | 1.81 °C | 1.42 °C |
-| error_after_trim_stretch, the same figure | stretch goal, at most 1.5 °C | met | not met (6 of 20) | met |
+| error_after_trim, worst of 20 samples | at most 2.5 °C | 1.03 °C | 1.90 °C | 1.70 °C |
+| error_after_trim_stretch, the same figure | stretch goal, at most 1.5 °C | met | not met (4 of 20) | not met (1 of 20) |
 | cold_start_yield, 20 samples | at least 0.95 | | 1.00 (20 of 20) | |
-| supply_shift, 1.08 against 1.32 V at 27 °C | at most 1 °C | 0.050 °C | 0.057 °C | 0.086 °C |
-| ramp_settling, 40 µs after a 10 µs ramp | at most 1 % | 0.0041 % | 0.0019 % | 0.13 % |
-| loop_phase_margin, worst of codes 0, 128, 255 | at least 50° | 66.6° | 71.3° | 61.3° |
-| supply_current | at most 40 µA | 36.9 µA | | |
+| supply_shift, 1.08 against 1.32 V at 27 °C | at most 1 °C | 0.053 °C | 0.132 °C | 0.055 °C |
+| ramp_settling, 40 µs after a 10 µs ramp | at most 1 % | 0.0071 % | 0.00039 % | 0.136 % |
+| loop_phase_margin, worst of codes 0, 128, 255 | at least 50° | 67.4° | 73.5° | 60.5° |
+| supply_current | at most 40 µA | 36.7 µA | | |
 | count_centre, middle code | 490 to 510 counts | 500 | | |
 | count_agreement | at most 1 count | 0 | 0 | 0 |
-| core_offset_sigma, signed v(a) - v(b), 20 samples | at most 0.35 mV | 0.272 to 0.279 mV over the three corners | | |
-| model_agreement, model against transistors at -20, 10, 27, 75 and 125 °C | at most 0.5 °C | 0.55 °C, not met | 0.51 °C, not met | 0.41 °C |
-| tone_amplitude, 400 Hz and 12 kHz, whole sweep with the dither | at most 5 % | 4.05 % | 4.11 % | 4.01 % |
-| tone_phase, the same tones | at most 3° | 2.22° | 1.94° | 2.10° |
+| core_offset_sigma, signed v(a) - v(b), 20 samples | at most 0.35 mV | 0.331 mV | 0.328 mV | 0.342 mV |
+| model_agreement, model against transistors at -20, 10, 27, 75 and 125 °C | at most 0.5 °C | 0.27 °C | 0.22 °C | 0.45 °C |
+| tone_amplitude, 400 Hz and 12 kHz, whole sweep with the dither | at most 5 % | 3.59 % | 3.81 % | 3.55 % |
+| tone_phase, the same tones | at most 3° | 2.11° | 2.02° | 2.09° |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | |
 | flow_violations, flow_setup_slack, flow_hold_slack, worst of the slow and fast Liberty corners | 0 violations, at least 0 ns, at least 0 ns | 0, 28.157 ns, 0.103 ns | | |
+| restart_settling_cold, supply current over the last fifth against the running point, from the zero-current state and from every node at 0 V, -20 °C, 1.08 and 1.32 V | at most 0.5 % | 0.00019 % | 0.00014 % | 0.00023 % |
+| restart_settling, the same at the corner's own temperature and supply | at most 0.5 % | 0.000054 % | 0.00014 % | 0.0018 % |
+| fall_settling_cold, the same after the supply falls from 1.32 to 1.08 V in 100 ns, -20 °C | at most 0.5 % | 0.00019 % | 0.00014 % | 0.00023 % |
+| fall_settling, the same fall at the corner's own temperature | at most 0.5 % | 0.000055 % | 0.00014 % | 0.000076 % |
+| restart_ready_cold, restart_ready, fall_ready_cold, fall_ready, lowest rdy over the last fifth | at least 0.9 of vdd | 1.00 | 1.00 | 1.00 |
 
-The planted faults are caught in the same run: `tests/faults/dummies_on_steering_pair.patch` fails supply_shift (2.36 to 2.68 °C), `tests/faults/timing_caps_sized_as_decoupling.patch` fails tone_amplitude (8.29 % at tt and 12.9 % at slow), `tests/faults/trim_load_mid_window.patch` fails logic_bench (35 failures), and `tests/faults/layout_input_gate_on_a.patch` fails the core's LVS.
+The planted faults are caught in the same run: `tests/faults/dummies_on_steering_pair.patch` fails supply_shift (2.44 to 2.83 °C), `tests/faults/timing_caps_sized_as_decoupling.patch` fails tone_amplitude (7.75 to 11.3 %), `tests/faults/trim_load_mid_window.patch` fails logic_bench (35 failures), and `tests/faults/layout_input_gate_on_a.patch` fails the core's LVS.
 
-Rows that are not met are listed with their reasons in `signoff/pending`. model_agreement misses at tt and slow after the recorded tries in `doc/failures.md`. The tone rows meet the specification's limits over the whole sweep with the dither on, and miss the design target of 4 % by up to 0.11 % in amplitude.
+Every row of the specification and every restart row is met, and both configurations end with SIGNOFF PASS. The design targets that are not met stand with their reasons in `signoff/pending`. The tone rows meet the design target's worst case of 4 % and 2.4° over the whole sweep with the dither on, and miss its 400 Hz rms of 0.3 % at 125 °C at tt and fast.
 
 ## Model
 
@@ -144,19 +149,19 @@ t_half = C (V_fire - V_start) / I + td
 | delay | relax_osc on the same bench leg | td from the ramp's crossing of vref to the other ramp's start, and the frequency with the dither line low, high and toggled |
 | whole circuit | thermo_top with the extracted core at -20, 10, 27, 75 and 125 °C at 1.2 V | the frequencies that the model is compared with, and nothing else |
 
-The model's supply line comes from the block runs at both supply ends, and the bench prints each block's share of it. The jitter is an estimate from `.noise`, thermal and flicker, gathered over one window through the window's response (`thermo/jitter.py`), and the tone rows add it as a seeded random walk. The counter in the model carries the dither, with the step s from the ramp run and the switching charge of each pulse from the delay run. The table gives the bench's figures from the CI run of commit 6a1fba9.
+The model's supply line comes from the block runs at both supply ends, and the bench prints each block's share of it. The jitter is an estimate from `.noise`, thermal and flicker, gathered over one window through the window's response (`thermo/jitter.py`), and the tone rows add it as a seeded random walk. The counter in the model carries the dither, with the step s from the ramp run and the switching charge of each pulse from the delay run. The table gives the bench's figures from the CI run of commit 5c3ee83.
 
 | figure | tt | slow | fast | how |
 |---|---|---|---|---|
-| agree_c | 0.55 °C | 0.51 °C | 0.41 °C | worst of the five temperatures, model against transistors |
-| dither step, -20 to 125 °C | 1/176 to 1/126 | 1/222 to 1/158 | 1/139 to 1/103 | half-period a system clock cycle, from the ramp run |
-| dither_pulse_charge | -0.0052 | -0.0024 | -0.0075 | half-period a pulse, from the delay run |
+| agree_c | 0.27 °C | 0.22 °C | 0.45 °C | worst of the five temperatures, model against transistors |
+| dither step, -20 to 125 °C | 1/175 to 1/129 | 1/223 to 1/159 | 1/139 to 1/104 | half-period a system clock cycle, from the ramp run |
+| dither_pulse_charge | -0.0051 | -0.0024 | -0.0077 | half-period a pulse, from the delay run |
 | dither_mode_difference_pct | 0.000006 % | 0.000005 % | 0.000007 % | mean frequency of the LFSR sequence against the alternating mean |
-| jitter a window, -20, 27 and 125 °C | 0.083, 0.095, 0.123 | 0.076, 0.085, 0.108 | 0.095, 0.109, 0.143 | half-periods rms, estimate from `.noise`, flicker included (white alone 0.024 to 0.036) |
-| tone_amp_err_pct, tone_phase_err_deg | 4.05 %, 2.22° | 4.11 %, 1.94° | 4.01 %, 2.10° | worst over the whole sweep at -20, 27 and 125 °C, with no jitter and with the estimate |
-| 12 kHz rms at 125 °C, with the estimate | 1.03 %, 0.59° | 0.99 %, 0.58° | 1.10 %, 0.63° | rms over the 1440 cases of one sweep |
-| 400 Hz rms at 125 °C, with the estimate | 0.30 % | 0.28 % | 0.36 % | the same |
-| hd3_cancellation_db | 24.9 dB | 25.4 dB | 25.2 dB | how far cancelling with the recovered tone lowers HD3, at the worst errors |
+| jitter a window, -20, 27 and 125 °C | 0.083, 0.095, 0.123 | 0.073, 0.084, 0.108 | 0.095, 0.109, 0.142 | half-periods rms, estimate from `.noise`, flicker included (white alone 0.024 to 0.037) |
+| tone_amp_err_pct, tone_phase_err_deg | 3.59 %, 2.11° | 3.81 %, 2.02° | 3.55 %, 2.09° | worst over the whole sweep at -20, 27 and 125 °C, with no jitter and with the estimate |
+| 12 kHz rms at 125 °C, with the estimate | 0.95 %, 0.54° | 1.04 %, 0.58° | 1.01 %, 0.60° | rms over the 1440 cases of one sweep |
+| 400 Hz rms at 125 °C, with the estimate | 0.30 % | 0.27 % | 0.36 % | the same |
+| hd3_cancellation_db | 25.7 dB | 25.6 dB | 25.8 dB | how far cancelling with the recovered tone lowers HD3, at the worst errors |
 | q1_sensitivity | -4.81 | -4.54 | -5.26 | reading per kelvin of Q1 alone, from the corner's own VBE |
 | map_gradient_error_k | 0.021 K | 0.023 K | 0.018 K | 1 K gradient across the 24 units, against their mean |
 | headroom_spare_v | 0.054 V | 0.062 V | 0.030 V | least margin beyond saturation of the leg, the core pair and the steering device at the corner's own temperature and supply |
@@ -165,7 +170,7 @@ The tone rows' sweep runs over tone phases 0 to 90° in steps of 11.25°, count 
 
 ## Error budget
 
-The plan holds the error after trim at 125 °C to lines of a budget. The model bench reads each line as the reading error at -20 and 125 °C after the trim at 27 °C, from the block runs of its own corner, and prints the source of each. The offset line takes the specification's sigma of 0.35 mV as the worst of 20 samples at 2 sigma, and the mirror and ladder lines take the plan's allowances, since other benches measure them. The corner line is the model itself read through the fixed conversion, which holds the corner's delay, capacitor and resistor shape. The table gives the larger end of each line from the CI run of commit 6a1fba9.
+The plan holds the error after trim at 125 °C to lines of a budget. The model bench reads each line as the reading error at -20 and 125 °C after the trim at 27 °C, from the block runs of its own corner, and prints the source of each. The offset line takes the specification's sigma of 0.35 mV as the worst of 20 samples at 2 sigma, and the mirror and ladder lines take the plan's allowances, since other benches measure them. The corner line is the model itself read through the fixed conversion, which holds the corner's delay, capacitor and resistor shape. The table gives the larger end of each line from the CI run of commit 5c3ee83.
 
 | line | kind | plan | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -173,29 +178,29 @@ The plan holds the error after trim at 125 °C to lines of a budget. The model b
 | mirror and unit mismatch, 0.05 % at 27 °C | random | 0.2 °C | 0.05 °C | 0.05 °C | 0.05 °C |
 | trim switches, 0.05 % of R at 125 °C | corner | 0.2 °C | 0.20 °C | 0.21 °C | 0.20 °C |
 | leakage of the ramp's off discharge switch | systematic | part of 0.2 °C | 0.01 °C | 0.00 °C | 0.06 °C |
-| mean dither leg | systematic | not budgeted | 0.06 °C | 0.06 °C | 0.07 °C |
-| corner shape through the fixed conversion | corner | 0.47 °C for the delay, 0.1 °C for rppd | 0.74 °C | 0.93 °C | 0.27 °C |
-| each supply end at 27 °C, from the block runs | corner | 0.3 °C | 0.15 °C | 0.62 °C | 0.61 °C |
-| total, systematic lines added and random lines in root-sum-square | | 2.0 °C | 2.00 °C | 2.70 °C | 2.06 °C |
+| mean dither leg | systematic | not budgeted | 0.07 °C | 0.06 °C | 0.09 °C |
+| corner shape through the fixed conversion | corner | 0.47 °C for the delay, 0.1 °C for rppd | 0.51 °C | 1.11 °C | 0.65 °C |
+| each supply end at 27 °C, from the block runs | corner | 0.3 °C | 0.49 °C | 0.39 °C | 0.65 °C |
+| total, systematic lines added and random lines in root-sum-square | | 2.0 °C | 2.13 °C | 2.59 °C | 2.51 °C |
 
 Other benches measure the lines that the model bench takes from the plan.
 
 | line | measured | run |
 |---|---|---|
-| op-amp offset sigma over 20 samples | 0.272 to 0.279 mV at the three corners | core_offset_sigma in the CI run of commit 6a1fba9, extracted core |
-| each supply end at 27 °C on transistors, code 128 | low end -0.04, -0.10 and -0.01 °C, high end -0.09, -0.04 and -0.09 °C at tt, slow and fast | supply bench in the same run |
+| op-amp offset sigma over 20 samples | 0.328 to 0.342 mV at the three corners, and 0.284 and 0.293 mV at tt with the seeds 2 and 3 | core_offset_sigma in the CI run of commit 5c3ee83, extracted core, and `signoff sim signoff/core.toml offset --corner tt --seed 2` (and 3) on commit c6852f5 |
+| each supply end at 27 °C on transistors, code 128 | low end -0.08, -0.14 and -0.07 °C, high end -0.02, -0.01 and -0.02 °C at tt, slow and fast | supply bench in the CI run of commit 5c3ee83 |
 | trim switches, drift of R between 27 °C and the corner | 0.011 % at slow, 0.030 % at fast | `signoff sim signoff/thermo.toml ladder --corner CORNER` on the core of commit c00ceec, which is unchanged |
-| fixed conversion against its own table | 0.119 K at 100 °C | `make conversion` on the cells of this change |
+| fixed conversion against its own table | 0.119 K at 100 °C | `make conversion` on the cells of commit 229d2a8, not run again since |
 
-The model's supply line at slow and fast reads about -0.6 °C at 1.08 V, while the supply bench on transistors reads -0.10 and -0.01 °C. The ramp bench's C, which holds the share of the pair's switching charge that reaches the ramp, moves from sample to sample and carries that difference (`make model-mismatch`, design failures). The error after trim on transistors stays within 1.81 °C at every corner.
+The model's supply line from the block runs is 0.39 to 0.65 °C, while the supply bench on transistors reads at most 0.14 °C at either end. The ramp bench's C, which holds the share of the pair's switching charge that reaches the ramp, moves from sample to sample and carries that difference (`make model-mismatch`, design failures). The error after trim on transistors stays within 1.90 °C at every corner.
 
 ## Layout
 
-The drawn core takes 78614 µm² (ptat_core.area_um2 in the CI run of commit 5670f33). The kit's DRC deck finds no error, LVS matches the schematic, and `make rules` measures the latch-up (LU.b) and wide-metal spacing rules that the kit's deck leaves out. `scripts/plot_layout.py` draws the picture below from `build/layout/ptat_core.gds`.
+The drawn core takes 78614 µm² (ptat_core.area_um2 in the CI run of commit 5c3ee83). The kit's DRC deck finds no error, LVS matches the schematic, and `make rules` measures the latch-up (LU.b) and wide-metal spacing rules that the kit's deck leaves out. `scripts/plot_layout.py` draws the picture below from `build/layout/ptat_core.gds`.
 
 ![ptat_core layout](doc/ptat_core_layout.png)
 
-The array puts Q1 at the centre of a 7 × 7 common centroid with a ring of dummies. The op-amp pair is a common centroid, the mirror legs are interleaved with end dummies, and the resistor segments are interleaved with end dummies. The Miller capacitor is drawn as two plates, since one MIM device may hold at most 5625 µm².
+The array puts Q1 at the centre of a 7 × 7 common centroid with a ring of dummies. The op-amp pair is a common centroid, the mirror legs are interleaved with end dummies, and the resistor segments are interleaved with end dummies. The Miller capacitor is drawn as two plates, since one MIM device may hold at most 5625 µm², with its top plates on x. Its zero resistor runs in ten units from the bottom plates to amp_out.
 
 ## Resistor material
 
@@ -221,20 +226,21 @@ Every row's limit holds at both crossings. The low supply end at the slow proces
 
 ## CI time
 
-The CI run of commit 5670f33 took 2753 s (45.9 minutes) on 8 cores, from the start of `.ci/run` to its end, and its benches used 15291 CPU-s. Its longest single run was the startup bench at the fast corner, 713 CPU-s. It ended with core SIGNOFF PASS and thermo SIGNOFF OPEN on the pending model_agreement row alone, and all three of the sensor's planted faults were caught. `scripts/bench_cpu.py` printed the table below at the end of `make check`. The trim bench's slow samples take about 350 CPU-s each, most of it in the start from a supply ramp, and the startup bench runs a 40 µs transient at steps of at most 0.2 ns. Both the 30 minutes that CI aims at and the 10 minutes that a single run may take stay listed in `signoff/pending`.
+The CI run of commit 5c3ee83 took 2393 s (39.9 minutes) on 8 cores, from the start of `.ci/run` to its end, and its benches used 12885 CPU-s. Its longest single run was the top bench at the fast corner, 731 CPU-s, and the startup bench at the fast corner took 728 CPU-s. It ended with SIGNOFF PASS for both configurations, and all four planted faults were caught. `scripts/bench_cpu.py` printed the table below at the end of `make check`. The trim bench's slow samples take about 280 CPU-s each, most of it in the start from a supply ramp, and the startup bench runs a 40 µs transient at steps of at most 0.2 ns. Both the 30 minutes that CI aims at and the 10 minutes that a single run may take stay listed in `signoff/pending`.
 
 | configuration | bench | runs | CPU-s |
 |---|---|---|---|
-| thermo | trim | 60 | 9967.3 |
-| thermo | startup | 3 | 1799.9 |
-| thermo | top | 3 | 1749.6 |
-| thermo | flow | 1 | 594.5 |
-| thermo | model | 3 | 500.2 |
-| thermo | supply | 3 | 171.5 |
-| thermo | loop | 3 | 60.4 |
-| thermo | logic | 1 | 43.4 |
-| thermo | current | 1 | 40.1 |
-| core | offset | 60 | 363.8 |
+| thermo | trim | 60 | 7615.5 |
+| thermo | startup | 3 | 1854.9 |
+| thermo | top | 3 | 1811.6 |
+| thermo | flow | 1 | 657.0 |
+| thermo | model | 3 | 398.1 |
+| thermo | restart | 15 | 220.7 |
+| thermo | supply | 3 | 129.9 |
+| thermo | logic | 1 | 41.0 |
+| thermo | current | 1 | 31.5 |
+| thermo | loop | 3 | 15.0 |
+| core | offset | 60 | 109.8 |
 
 ## Tools
 

@@ -6,12 +6,13 @@ Every figure in this datasheet comes from the CI run named in its table or plot.
 
 ## Features
 
-- Temperature error after a one-point trim at 27 °C within ±1.81 °C from -20 to 125 °C and 1.08 to 1.32 V, worst of 60 mismatch samples over three corners
+- Temperature error after a one-point trim at 27 °C within ±1.90 °C from -20 to 125 °C and 1.08 to 1.32 V, worst of 60 mismatch samples over three corners
 - 48 kS/s count of about 500 half-periods a window, with the oscillator's phase carried across windows
-- 0.32 °C rms tones at 400 Hz and 12 kHz recovered within 4.11 % and 2.22° from 200 ms of counts, with a subtractive dither whose number goes out with each count
+- 0.32 °C rms tones at 400 Hz and 12 kHz recovered within 3.81 % and 2.11° from 200 ms of counts, with a subtractive dither whose number goes out with each count
 - 8-bit trim of the PTAT resistor over ±20 %, stored in fuses and reloaded after every reset
 - Serial test port with a window of 8192 tester clock periods and a raw 20-bit count
-- 36.9 µA from 1.2 V at 27 °C
+- 36.7 µA from 1.2 V at 27 °C
+- Starts by itself, and returns to its operating point after losing its current with the supply up, from -20 to 125 °C
 - Core area 78614 µm²
 
 ## Block diagram
@@ -80,23 +81,23 @@ The digital part, thermo_logic:
 
 ## Electrical characteristics
 
-The table gives every row of the specification from the CI run of commit 5670f33 (`.ci/run` on a clean clone). A row with samples gives the worst of 20 mismatch samples at each corner. The corners are tt (typical, 1.2 V, 27 °C), slow (ss with worst-case resistor, capacitor and HBT, 1.08 V, -20 °C) and fast (ff with best-case passives, 1.32 V, 125 °C). "Transistors" means the whole circuit with the PTAT core extracted from its layout.
+The table gives every row of the specification from the CI run of commit 5c3ee83 (`.ci/run` on a clean clone). A row with samples gives the worst of 20 mismatch samples at each corner. The corners are tt (typical, 1.2 V, 27 °C), slow (ss with worst-case resistor, capacitor and HBT, 1.08 V, -20 °C) and fast (ff with best-case passives, 1.32 V, 125 °C). "Transistors" means the whole circuit with the PTAT core extracted from its layout.
 
 | parameter | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| error after trim, -20 to 125 °C, 1.08 to 1.32 V, worst of 20 samples | ±2.5 °C | 0.96 °C | 1.81 °C | 1.42 °C | transistors |
-| the same, stretch goal | ±1.5 °C | met | not met (6 of 20) | met | transistors |
+| error after trim, -20 to 125 °C, 1.08 to 1.32 V, worst of 20 samples | ±2.5 °C | 1.03 °C | 1.90 °C | 1.70 °C | transistors |
+| the same, stretch goal | ±1.5 °C | met | not met (4 of 20) | not met (1 of 20) | transistors |
 | cold start yield at 1.08 V and -20 °C, 20 samples | at least 0.95 | | 1.00 (20 of 20) | | transistors |
-| frequency shift from 1.08 to 1.32 V at 27 °C | at most 1 °C | 0.050 °C | 0.057 °C | 0.086 °C | transistors |
-| frequency error 40 µs after a 10 µs supply ramp | at most 1 % | 0.0041 % | 0.0019 % | 0.13 % | transistors |
-| PTAT loop phase margin, worst of codes 0, 128, 255 | at least 50° | 66.6° | 71.3° | 61.3° | transistors |
-| supply current at 1.2 V and 27 °C | at most 40 µA | 36.9 µA | | | transistors |
+| frequency shift from 1.08 to 1.32 V at 27 °C | at most 1 °C | 0.053 °C | 0.132 °C | 0.055 °C | transistors |
+| frequency error 40 µs after a 10 µs supply ramp | at most 1 % | 0.0071 % | 0.00039 % | 0.136 % | transistors |
+| PTAT loop phase margin, worst of codes 0, 128, 255 | at least 50° | 67.4° | 73.5° | 60.5° | transistors |
+| supply current at 1.2 V and 27 °C | at most 40 µA | 36.7 µA | | | transistors |
 | count at 27 °C and code 128 | 490 to 510 | 500 | | | transistors and counter |
 | counter count against half-periods in the same window | at most 1 | 0 | 0 | 0 | transistors and counter |
-| model against transistors, as temperature | at most 0.5 °C | 0.55 °C | 0.51 °C | 0.41 °C | model, not met at tt and slow |
-| 0.32 °C rms tone at 400 Hz and 12 kHz, amplitude error, whole sweep | at most 5 % | 4.05 % | 4.11 % | 4.01 % | model |
-| the same tones, phase error | at most 3° | 2.22° | 1.94° | 2.10° | model |
-| op-amp offset sigma, 20 samples | at most 0.35 mV | 0.272 to 0.279 mV over the corners | | | extracted core |
+| model against transistors, as temperature | at most 0.5 °C | 0.27 °C | 0.22 °C | 0.45 °C | model |
+| 0.32 °C rms tone at 400 Hz and 12 kHz, amplitude error, whole sweep | at most 5 % | 3.59 % | 3.81 % | 3.55 % | model |
+| the same tones, phase error | at most 3° | 2.11° | 2.02° | 2.09° | model |
+| op-amp offset sigma, 20 samples | at most 0.35 mV | 0.331 mV | 0.328 mV | 0.342 mV | extracted core |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
 | flow violations, setup slack, hold slack | 0, at least 0 ns, at least 0 ns | 0, 28.157 ns, 0.103 ns | | | stock flow at the slow and fast Liberty corners |
 
@@ -109,6 +110,19 @@ After every reset the trim register holds the middle code 128 and then loads sto
 Each count comes with its dither number d[n] on the dither output. The oscillator ran a step s faster for each of the first d[n] system clock cycles of the window, so the count holds d[n]·s extra half-periods. For the tone that cancels HD3, fit the record as a mean, s·d[n], a term for windows with d[n] > 0, and the tone, together by least squares (`thermo.tone.demodulate_dithered`), and divide by the window's response. The step is 1/100 to 1/220 of a half-period. The mean number is 127.5 in every mode, so the trim read and the reading see the same mean frequency.
 
 The DSP turns a count N into temperature with the fixed second-order conversion in N / N_verify, where N_verify is the verify count stored at trim. The conversion was fitted once at the typical corner and is used unchanged at every corner and sample.
+
+## Start-up
+
+The core starts by itself when the supply rises. rdy, which presets the oscillator while it is low, rises once the core current passes a tenth of its running value or less. If the core loses its current while the supply stays up, for example in a fast fall of the supply, the op-amp's second stage holds the core at a floor of a fifth to a half of its running current, and the loop climbs back to its operating point without a new kick.
+
+The table gives the worst supply-current error of the core over the last fifth of each run against its running point, from the CI run of commit 5c3ee83, on the extracted core with its loads in the sensor. The zero-current state is reached by lifting the gate line to vdd for 200 µs, and each run lasts at least 500 µs after its start. rdy was above 0.9 of vdd over the last fifth of every run.
+
+| start | condition | tt | slow | fast |
+|---|---|---|---|---|
+| zero-current state, and every node at 0 V | -20 °C, 1.08 and 1.32 V | 0.00019 % | 0.00014 % | 0.00023 % |
+| the same | the corner's own temperature and supply | 0.000054 % | 0.00014 % | 0.0018 % |
+| supply falling from 1.32 to 1.08 V in 100 ns | -20 °C | 0.00019 % | 0.00014 % | 0.00023 % |
+| the same | the corner's own temperature | 0.000055 % | 0.00014 % | 0.000076 % |
 
 ## Trim procedure
 
@@ -139,20 +153,20 @@ The count is the raw 20-bit sum over the window, saturating at 2^20 - 1. A tck o
 
 ## Error budget
 
-The model bench breaks the error after trim into lines at each corner, as the reading error at -20 and 125 °C after the trim at 27 °C, from the block runs of that corner. The offset line takes the specification's sigma as the worst of 20 samples, the mirror and ladder lines the plan's allowances, and the other lines come from the bench's own runs. The corner line is the model read through the fixed conversion, which holds the corner's delay, capacitor and resistor shape. The table gives the larger end of each line from the CI run of commit 5670f33.
+The model bench breaks the error after trim into lines at each corner, as the reading error at -20 and 125 °C after the trim at 27 °C, from the block runs of that corner. The offset line takes the specification's sigma as the worst of 20 samples, the mirror and ladder lines the plan's allowances, and the other lines come from the bench's own runs. The corner line is the model read through the fixed conversion, which holds the corner's delay, capacitor and resistor shape. The table gives the larger end of each line from the CI run of commit 5c3ee83.
 
 | line | kind | tt | slow | fast |
 |---|---|---|---|---|
-| op-amp offset, 2 × 0.35 mV | random | 0.84 °C | 0.88 °C | 0.85 °C |
+| op-amp offset, 2 × 0.35 mV | random | 0.84 °C | 0.84 °C | 0.85 °C |
 | mirror and unit mismatch, 0.05 % at 27 °C | random | 0.05 °C | 0.05 °C | 0.05 °C |
-| trim switches, 0.05 % of R at 125 °C | corner | 0.20 °C | 0.21 °C | 0.20 °C |
+| trim switches, 0.05 % of R at 125 °C | corner | 0.20 °C | 0.20 °C | 0.20 °C |
 | leakage of the ramp's off discharge switch | systematic | 0.01 °C | 0.00 °C | 0.06 °C |
-| mean dither leg | systematic | 0.06 °C | 0.06 °C | 0.07 °C |
-| corner shape through the fixed conversion | corner | 0.74 °C | 0.93 °C | 0.27 °C |
-| supply ends at 27 °C, from the block runs | corner | 0.15 °C | 0.62 °C | 0.61 °C |
-| total, systematic lines added and random lines in root-sum-square | | 2.00 °C | 2.70 °C | 2.06 °C |
+| mean dither leg | systematic | 0.07 °C | 0.06 °C | 0.09 °C |
+| corner shape through the fixed conversion | corner | 0.51 °C | 1.11 °C | 0.65 °C |
+| supply ends at 27 °C, from the block runs | corner | 0.49 °C | 0.39 °C | 0.65 °C |
+| total, systematic lines added and random lines in root-sum-square | | 2.13 °C | 2.59 °C | 2.51 °C |
 
-The model's supply line at slow and fast differs from the supply bench's figures on transistors (low end -0.10 and -0.01 °C), because the ramp bench's C moves with the supply and from sample to sample, and the error after trim on transistors stays within 1.81 °C there.
+The model's supply line differs from the supply bench's figures on transistors (low end -0.08, -0.14 and -0.07 °C), because the ramp bench's C moves with the supply and from sample to sample, and the error after trim on transistors stays within 1.90 °C at every corner.
 
 ## Typical curves
 
@@ -173,9 +187,8 @@ The model's supply line at slow and fast differs from the supply bench's figures
 | specification | this design | reason |
 |---|---|---|
 | resistor of rppd in series with rsil, sized so that their coefficients cancel | rppd alone | Both materials have positive coefficients in this kit (+152 and +3115 ppm/K in `make resistors`), so no series mix cancels them. The fixed conversion removes rppd's coefficient. |
-| model and transistors agree within 0.5 °C | 0.55, 0.51 and 0.41 °C at tt, slow and fast | The model takes every term from a block run of its own. The oscillator on the bench leg runs up to 0.2 % slower than on the core's leg, and no DC block run holds how the current source answers the steering pair's switching (design failures). |
-| stretch row, ±1.5 °C | 1.81 °C worst, 6 of 20 samples at the slow corner above 1.5 °C | At the slow process, 1.08 V and 125 °C the oscillator leg loses about 0.3 % of its current against 1.32 V, since the steering pair holds iosc above node a and the leg's drain follows it. |
-| tone design target of 4 % and 2.4° | 4.11 % and 2.22° worst | Even a perfect dither leaves the quantization noise of a 200 ms record, and the worst of 8640 cases a corner lands just above 4 %. The specification's 5 % and 3° are met. |
+| stretch row, ±1.5 °C | 1.90 °C worst, 4 of 20 samples at the slow corner and 1 of 20 at the fast corner above 1.5 °C | At 1.08 V and 125 °C the oscillator leg loses part of its current against 1.32 V, since the steering pair holds iosc above node a and the leg's drain follows it. |
+| tone design target of 0.3 % rms at 400 Hz | 0.30 % at tt and 0.36 % at fast, at 125 °C with the jitter estimate | The jitter estimate, flicker included, is largest at 125 °C. The worst case of 4 % and 2.4° and the 12 kHz rms are met, as are the specification's 5 % and 3°. |
 | the oscillator, buffer and logic drawn | schematics with estimated wire loads | Only the PTAT core is drawn and extracted. |
 
 Every unmet figure also stands in `signoff/pending` with its reason.

@@ -192,6 +192,8 @@ This failure is not fixed. The model predicts the half period as C (V_fire - V_s
 
 The oscillator on the bench leg runs 0.02 to 0.22 % slower than the same oscillator on the core's leg, and the ramp bench's terms reproduce the oscillator on the bench leg only to about 0.1 %. Both are differences in how the current source answers the switching of the pair, which no DC block run holds. model_agreement stays in `signoff/pending` with its best figures.
 
+With the mended start-up, whose zero resistor sits on the op-amp's output side, the row is met at every corner (0.27, 0.22 and 0.45 °C in the CI run of commit 5c3ee83, against 0.55, 0.51 and 0.41 °C before). Which part of that change moved the whole circuit toward the model was not isolated.
+
 ## Tester frame started late after reset
 
 In the logic bench's reload case, the tester raised test_mode two tck periods after a reset that it had held with tck stopped. The tester domain leaves reset only on the second rising tck edge after release, so it saw test_mode two edges late, the frame started two positions late, and random tdi bits loaded code 1. The tester now runs at least two tck periods after reset release before it raises test_mode, and the README states the rule.
