@@ -22,7 +22,7 @@ The PTAT core (array, trimmed resistor with its switches, op-amp with its Miller
 
 relax_osc holds its ramps, steering and dither leg in osc_ramp, and its comparators and latch in osc_comparator and osc_latch. A PMOS pair in saturation steers the charging current onto the ramp that charges. The conducting device holds iosc, the core leg's drain, near 0.7 V at a gate level that an NMOS follower sets below vref, so iosc follows neither the ramp nor the supply. The dither leg adds about 1/300 of the charging current while dith is high.
 
-The start-up copies the core current with a device the size of a core branch and compares the copy with a weak sink, so it trips at a tenth of the running current or less. Below the trip it holds rdy low, which presets the oscillator, and pulls the gate line with a kick of 2 to 8 µA. The op-amp's second stage keeps a floor of 0.3 to 0.95 µA on the gate line whatever its input does, at least 3.5 times the trip. A core that loses its current with the supply up therefore falls only to the floor, where the op-amp keeps its bias, and climbs back without a kick. The restart rows of `signoff/restart.limits.toml` hold this at -20 °C at both supply ends and at every corner. From the zero-current state, from every node at 0 V and after the supply falls from 1.32 to 1.08 V in 100 ns, the supply current must lie within 0.5 % of its running value over the last fifth of the run, with rdy high.
+The start-up copies the core current with a device the size of a core branch and compares the copy with a weak sink, so it trips at a tenth of the running current or less. Below the trip it holds rdy low, which presets the oscillator, and pulls the gate line with a kick of 2 to 8 µA. The op-amp's second stage keeps a floor of 0.3 to 0.95 µA on the gate line whatever its input does, at least 3.5 times the trip. These currents come from DC sweeps of the gate line at tt, ss and ff, -20, 27 and 125 °C and both supply ends, run outside the project while the start-up was designed. A core that loses its current with the supply up therefore falls only to the floor, where the op-amp keeps its bias, and climbs back without a kick. The restart rows of `signoff/restart.limits.toml` hold this at -20 °C at both supply ends and at every corner. From the zero-current state, from every node at 0 V and after the supply falls from 1.32 to 1.08 V in 100 ns, the supply current must lie within 0.5 % of its running value over the last fifth of the run, with rdy high.
 
 ## Logic
 

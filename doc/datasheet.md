@@ -113,7 +113,7 @@ The DSP turns a count N into temperature with the fixed second-order conversion 
 
 ## Start-up
 
-The core starts by itself when the supply rises. rdy, which presets the oscillator while it is low, rises once the core current passes the start-up's trip, a tenth of its running value or less. If the core loses its current while the supply stays up, for example in a fast fall of the supply, the op-amp's second stage holds the core at a floor of a fifth to a half of its running current, and the loop climbs back to its operating point without a new kick.
+The core starts by itself when the supply rises. rdy, which presets the oscillator while it is low, rises once the core current passes the start-up's trip, a tenth of its running value or less. If the core loses its current while the supply stays up, for example in a fast fall of the supply, the op-amp's second stage holds the core at a floor of a fifth to a half of its running current, and the loop climbs back to its operating point without a new kick. The trip and the floor come from DC sweeps of the gate line over process, temperature and supply, run outside the project while the start-up was designed.
 
 The table gives the worst supply-current error of the core over the last fifth of each run against its running point, from the CI run of commit 5c3ee83, on the extracted core with its loads in the sensor. The zero-current state is reached by lifting the gate line to vdd for 200 µs, and each run lasts at least 500 µs after its start. rdy was above 0.9 of vdd over the last fifth of every run.
 

@@ -24,7 +24,7 @@ A core that lost its current with the supply up, at -20 °C, never returned to i
 
 The start-up tripped at about 60 % of the running current at tt, -20 °C and 1.32 V, because its weak sink carries 0.2 to 0.3 µA in the cold at a high supply against a copy of a quarter of the core current less a sixteenth. Its kick, 1/1 µm at full gate drive, drove the supply current to 138 µA before the sense inverter turned it off. The op-amp then drove x to ground and the second stage turned off, so the core current decayed with the gate line. The op-amp is biased from the core, so x climbed at about 15 mV/µs and reached only 0.1 V of the 0.39 V it needs before the current fell through the trip again, and the kick fired every 8 µs.
 
-The sense copy is now four bias units with no ratio sink, which puts the trip at 0.07 to 0.22 µA of core current. The op-amp's second stage has a floor of 0.29 to 0.95 µA (XM7, 0.15/40 µm with its gate on vdd), at least 3.5 times the trip at each of 18 points (tt, ss and ff at -20, 27 and 125 °C and both supply ends, DC sweeps of the gate line). The kick is 0.3/10 µm, 2.3 to 7.7 µA. A core that loses its current now falls to the floor, where the kick stays off and the first stage keeps its bias, and climbs back.
+The sense copy is now four bias units with no ratio sink, which puts the trip at 0.07 to 0.22 µA of core current. The op-amp's second stage has a floor of 0.29 to 0.95 µA (XM7, 0.15/40 µm with its gate on vdd), at least 3.5 times the trip at each of 18 points (tt, ss and ff at -20, 27 and 125 °C and both supply ends, DC sweeps of the gate line run outside the project and not committed). The kick is 0.3/10 µm, 2.3 to 7.7 µA. A core that loses its current now falls to the floor, where the kick stays off and the first stage keeps its bias, and climbs back.
 
 ## Zero resistor's inner nodes lost the extracted core's operating point
 
