@@ -35,7 +35,9 @@ CWL osc 0 20f
 * Its 255 rises after reset end at 1.495 us. While the fast clock is low, the selection moves
 * to the 12.288 MHz clock, whose first rise is rise 256 at 1.52 us. The counted window and
 * its two rises of latency, rises 256 to 514, are then wholly at 12.288 MHz.
-VFAST fast 0 PULSE(0 {vdd} 20n 100p 100p 2.44313n 5.08626n)
+* The fast clock stops after its 291 pulses, since every edge of a pulse source is a
+* breakpoint that cuts the time step, whether or not the selection passes it on.
+VFAST fast 0 PULSE(0 {vdd} 20n 100p 100p 2.44313n 5.08626n 291)
 VSLOW slow 0 PULSE(0 {vdd} 1.52u 100p 100p 40.5901n 81.3802n)
 BSYS sysclk_source 0 V=time < 1.499e-6 ? v(fast) : v(slow)
 RSYS sysclk_source sysclk 100
@@ -55,8 +57,9 @@ save v(osc) v(sysclk) v(valid) v(count10) v(count9) v(count8) v(count7) v(count6
 * one analysis only, since the Icarus image can't be run twice
 * The counter discards the window that ends 258 sysclk rises after reset, and loads
 * the next one at rise 514 (22.516 us). The run ends after that valid pulse.
-* Steps of at most 0.3 ns keep the fast corner under 10 minutes. The same steps stalled the
-* startup bench's bipolar models at the fast corner, so that bench keeps 0.2 ns.
+* Steps of at most 0.3 ns, against 0.2 ns in the other decks, take about a tenth off the run.
+* The same steps stalled the startup bench's bipolar models at the fast corner, so that
+* bench keeps 0.2 ns.
 * gmin a little off ngspice's default, since the deck can't try the operating point again
 * The default lost the operating point at the slow corner, and 2 pS across each junction
 * moves the ramp's current by under a millionth.
