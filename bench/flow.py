@@ -21,7 +21,10 @@ STAGES = ["1_1_yosys_canonicalize", "1_2_yosys", "1_synth", "2_1_floorplan",
           "3_5_place_dp", "4_1_cts", "5_1_grt", "5_2_route", "5_3_fillcell", "6_1_fill",
           "6_report", "6_1_merge"]
 CORNERS = ["slow", "fast"]
-MINUTES = 15
+
+# Time-out of the flow's make
+# The flow took 14.7 minutes on an 8-core 2.0 GHz machine, 11 of them in detailed routing.
+MINUTES = 40
 FOLDER = Path("ihp-sg13g2") / "thermo" / "base"
 DERATES = ["set_timing_derate -early 0.9500", "set_timing_derate -late 1.0500"]
 NUMBER = r"([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"

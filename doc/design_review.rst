@@ -141,8 +141,8 @@ The first CI run of the whole sensor on transistors named the cases below. Figur
    * - V6
      - CI took 53.5 minutes and 17667 CPU-s, and single runs took about 22 minutes.
      - major
-     - Each trim measurement counts two periods after the first, within 0.0036 % of a run ten times longer (``make trim-measurement``). The top bench runs one discarded window at 16 times the clock rate and one counted window. The configurations run side by side.
-     - ``scripts/bench_cpu.py`` at the end of ``make check``. The CI run of commit c00ceec took 31.9 minutes and 11014 CPU-s, with a longest run of 663 CPU-s (top bench, fast corner). The runs of commits 64f0d3e and 79c2447, on the same benches, took 28.2 and 28.7 minutes, with longest runs of 593 and 615 CPU-s. With the top bench at steps of 0.3 ns, the CI run of commit 554b23e took 29.2 minutes and 11063 CPU-s, with a longest run of 557 CPU-s (startup bench, fast corner).
+     - Each trim measurement counts two periods after the first, within 0.0036 % of a run ten times longer (``make trim-measurement``). The top bench runs one discarded window at 16 times the clock rate and one counted window, and its fast clock stops after the discarded window. The configurations run side by side.
+     - ``scripts/bench_cpu.py`` at the end of ``make check``. The CI run of commit c00ceec took 31.9 minutes and 11014 CPU-s, with a longest run of 663 CPU-s (top bench, fast corner). The runs of commits 64f0d3e and 79c2447, on the same benches, took 28.2 and 28.7 minutes, with longest runs of 593 and 615 CPU-s. With the top bench at steps of 0.3 ns, the CI run of commit 554b23e took 29.2 minutes and 11063 CPU-s, with a longest run of 557 CPU-s (startup bench, fast corner). On the 8-core 2.0 GHz machines that CI runs on now, ``signoff sim`` runs of the benches of commit 445742f took 1418 CPU-s (top) and 1701 CPU-s (startup) at the fast corner, within their 45-minute time-outs. The 30 minutes and the 10 minutes stay in ``signoff/pending``.
    * - V7
      - The resistor is rppd alone while the specification names rppd in series with rsil, and the reason stood only in the plan.
      - minor
@@ -194,7 +194,7 @@ Review of the plan for the drawn core, the model and the logic
    * - W5
      - CI's time is set by the longest single run, not only by total CPU.
      - major
-     - The top bench has one discarded and one counted window, and the configurations run side by side. The longest single runs are the top and startup benches.
+     - The top bench has one discarded and one counted window, and the configurations run side by side. The longest single runs are the top and startup benches, which have time-outs of 45 minutes.
      - ``scripts/bench_cpu.py`` in CI, which prints each bench's CPU time and its longest run. In the CI run of commit c00ceec the top and startup runs started only after the 60 trim samples, since signoff starts runs in the order of the specification's rows, and the runs took 31.9, 28.2 and 28.7 minutes (case V6). With the model, logic and flow benches added and the top bench at steps of 0.3 ns, the CI run of commit 554b23e took 29.2 minutes, with a longest run of 557 CPU-s.
 
 Review of the delivered sensor, and of the plan for the dither and the block-run model

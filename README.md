@@ -134,6 +134,8 @@ The table gives every row of the specification, and the project's own restart ro
 
 The planted faults are caught in the same run: `tests/faults/dummies_on_steering_pair.patch` fails supply_shift (2.44 to 2.83 °C), `tests/faults/timing_caps_sized_as_decoupling.patch` fails tone_amplitude (7.75 to 11.3 %), `tests/faults/trim_load_mid_window.patch` fails logic_bench (35 failures), and `tests/faults/layout_input_gate_on_a.patch` fails the core's LVS.
 
+The top bench's runs with `signoff sim` of commit 445742f, whose fast clock stops after the discarded window, count 501 at tt, with a count error of 0 at every corner.
+
 Every row of the specification and every restart row is met, and both configurations end with SIGNOFF PASS. The design targets that are not met stand with their reasons in `signoff/pending`. The tone rows meet the design target's worst case of 4 % and 2.4° over the whole sweep with the dither on, and miss its 400 Hz rms of 0.3 % at 125 °C at tt and fast.
 
 ## Model
@@ -226,7 +228,7 @@ Every row's limit holds at both crossings. The low supply end at the slow proces
 
 ## CI time
 
-The CI run of commit 5c3ee83 took 2393 s (39.9 minutes) on 8 cores, from the start of `.ci/run` to its end, and its benches used 12885 CPU-s. Its longest single run was the top bench at the fast corner, 731 CPU-s, and the startup bench at the fast corner took 728 CPU-s. It ended with SIGNOFF PASS for both configurations, and all four planted faults were caught. `scripts/bench_cpu.py` printed the table below at the end of `make check`. The trim bench's slow samples take about 280 CPU-s each, most of it in the start from a supply ramp, and the startup bench runs a 40 µs transient at steps of at most 0.2 ns. Both the 30 minutes that CI aims at and the 10 minutes that a single run may take stay listed in `signoff/pending`.
+The CI run of commit 5c3ee83 took 2393 s (39.9 minutes) on 8 cores, from the start of `.ci/run` to its end, and its benches used 12885 CPU-s. Its longest single run was the top bench at the fast corner, 731 CPU-s, and the startup bench at the fast corner took 728 CPU-s. It ended with SIGNOFF PASS for both configurations, and all four planted faults were caught. `scripts/bench_cpu.py` printed the table below at the end of `make check`. The trim bench's slow samples take about 280 CPU-s each, most of it in the start from a supply ramp, and the startup bench runs a 40 µs transient at steps of at most 0.2 ns.
 
 | configuration | bench | runs | CPU-s |
 |---|---|---|---|
@@ -241,6 +243,13 @@ The CI run of commit 5c3ee83 took 2393 s (39.9 minutes) on 8 cores, from the sta
 | thermo | current | 1 | 31.5 |
 | thermo | loop | 3 | 15.0 |
 | core | offset | 60 | 109.8 |
+
+On the 8-core 2.0 GHz machines that CI runs on now, the same runs take about twice the CPU time. Runs with `signoff sim` of the benches of commit 445742f, several side by side on such a machine, took the CPU times below. The top and startup benches have time-outs of 45 minutes. A run of the flow bench of the same commit took 14.7 minutes (1524 CPU-s on two threads), and the flow script gives its make 40 minutes. Both the 30 minutes that CI aims at and the 10 minutes that a single run may take stay listed in `signoff/pending`.
+
+| bench | tt | slow | fast |
+|---|---|---|---|
+| top | 1079 CPU-s | 858 CPU-s | 1418 CPU-s |
+| startup | 1349 CPU-s | 1184 CPU-s | 1701 CPU-s |
 
 ## Tools
 

@@ -101,6 +101,8 @@ The table gives every row of the specification from the CI run of commit 5c3ee83
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | Icarus |
 | flow violations, setup slack, hold slack | 0, at least 0 ns, at least 0 ns | 0, 28.157 ns, 0.103 ns | | | stock flow at the slow and fast Liberty corners |
 
+The top bench's runs with `signoff sim` of commit 445742f, whose fast clock stops after the discarded window, count 501 at 27 °C and code 128, with a count error of 0 at every corner.
+
 The core takes 78614 µm², with no DRC error and an LVS match. The sensor logic takes 57219 µm² of standard cells (3313 cells).
 
 ## Normal operation

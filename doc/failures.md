@@ -170,11 +170,21 @@ Over the tone rows' whole sweep, with the dither off (127 and 128 in turn), the 
 
 ## CI above 30 minutes
 
-This failure is only partly fixed. The CI run of commit c00ceec took 1912 s (31.9 minutes) on 8 cores, against 30 minutes, and 11014 CPU-s, within 12000. Its longest run, the top bench at the fast corner, took 663 CPU-s, against 600. The run of commit 64f0d3e, on the same benches, took 1693 s (28.2 minutes) with a longest run of 593 CPU-s, and the run of commit 79c2447 took 1720 s (28.7 minutes) with a longest run of 615 CPU-s. The 30 minutes now hold by less than the spread between runs, and the single run still misses 600 CPU-s. signoff starts the runs in the order of the specification's rows, so the 60 trim samples (7270 CPU-s) run first, and the top and startup runs, about 550 CPU-s each, follow on six of the eight cores. Three attempts shortened the long runs. The top bench went from two counted windows to one discarded and one counted window. Its discarded window now runs at 16 times the clock rate, which took the top bench at the typical corner from 698 to about 500 CPU-s. A largest step of 0.5 ns stalled the startup bench (see "Sharper oscillator edges stalled the bipolar transient"), and the KLU solver gave 580 CPU-s against 600 CPU-s for the top bench at the fast corner, run side by side. The rest of the top bench's time goes to the device models at steps of 0.2 ns over the counted window of 20.8 µs, which the specification fixes.
+This failure is only partly fixed. CI aims at 30 minutes on 8 cores, with no single run above 10 minutes. The CI run of commit 5c3ee83 took 39.9 minutes and 12885 CPU-s, with a longest run of 731 CPU-s. On the 8-core 2.0 GHz machines that CI runs on now, the same runs take about twice the CPU time. Runs of the benches of commit 445742f with `signoff sim`, several side by side on such a machine, took 1079, 858 and 1418 CPU-s for the top bench at tt, slow and fast, and 1349, 1184 and 1701 CPU-s for the startup bench. At 15 minutes, the top bench's time-out stopped its fast run before the end, and the sign-off failed. The top and startup benches now have time-outs of 45 minutes. A `signoff sim` run of the flow bench of the same commit took 14.7 minutes (1524 CPU-s on two threads, 11 minutes of it in detailed routing), against the 15 minutes that the flow script gave its make. That time-out is now 40 minutes, inside the bench's 45.
 
-A fourth attempt took the top bench to steps of at most 0.3 ns. Its runs with `signoff sim signoff/thermo.toml top` at each corner, in a copy of commit 6280369, gave the same counts (502 at tt, count error 0 at every corner) and took the fast corner from 615 to 553 CPU-s. The same steps stalled the startup bench at the fast corner ("Timestep too small" in an npn13G2 of the core at 19.5 µs), so the startup bench keeps 0.2 ns. The CI run of commit bf3492c, which adds the model, logic and flow benches and three faults, took 1760 s (29.3 minutes) and 11055 CPU-s, and its longest run, the startup bench at the fast corner, took 562 CPU-s. The run of commit 554b23e took 1753 s (29.2 minutes) and 11063 CPU-s, with a longest run of 557 CPU-s. All three limits hold in both runs, by less than the spread between runs.
+The two benches are long because the specification fixes what they simulate. The top bench runs the whole sensor and the counter over one counted window of 20.8 µs, and the startup bench runs it for 40 µs after a 10 µs supply ramp. In a profile of the top deck's first microsecond at the fast corner, the PSP models' code took half of the CPU time, and the maths library that the models call a fifth more. The steps are set by the oscillator's edges, where the truncation test takes steps of a few picoseconds, and by the largest step between the edges (0.3 ns in the top bench, 0.2 ns in the startup bench). The co-simulated counter costs the top bench about 40 % more iterations. Any XSPICE event instance does the same, even a digital inverter that connects to nothing, in runs of the top deck's first 2 µs at the fast corner.
 
-The steering pair and the model's block runs made CI longer again. The CI run of commit d680be4 took 2878 s (48 minutes) and 15585 CPU-s, with a longest run of 922 CPU-s (the startup bench at the fast corner). Its slow trim samples took about 370 CPU-s each, about 280 of them in the start from the supply ramp, against about 300 CPU-s a sample on the oscillator before the pair, in a run of the same bench on commit f7e3417 made for the comparison. In the CI run of commit 6a1fba9 the startup bench took 665, 593 and 807 CPU-s at tt, slow and fast, so it misses the 600 CPU-s that a single run may take at two corners. The CI run of commit 5670f33 took 2753 s (45.9 minutes) and 15291 CPU-s, with a longest run of 713 CPU-s in the startup bench at the fast corner. Both the 30 minutes and the 600 CPU-s stay listed in `signoff/pending`.
+The top bench runs one discarded window at 16 times the clock rate, and its fast clock stops after that window, since every edge of a pulse source cuts the time step. The settings below stalled with "timestep too small" in an npn13G2 of the array or in an hv nmos of the core, or left the oscillator in its forbidden state, in runs of the decks at the fast corner, so the steps stay as they are.
+
+| setting | bench | result |
+|---|---|---|
+| chgtol 1e-13 | top, startup | stalled at 4.4 µs and 0.64 µs |
+| reltol 1e-3 with chgtol 1e-13 | top, startup | stalled at 2.4 µs, and the startup deck's oscillator did not leave the forbidden state |
+| reltol 1e-3, largest step 0.6 ns | top | stalled at 1.7 µs |
+| largest step 0.3 ns | startup | stalled at 21.1 µs |
+| largest step 0.5 ns | startup | stalled at 25.3 µs at tt (see "Sharper oscillator edges stalled the bipolar transient") |
+
+Both the 30 minutes and the 10 minutes stay listed in `signoff/pending`.
 
 ## Conversion misses its own table at 100 °C
 
